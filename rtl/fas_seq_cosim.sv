@@ -1,0 +1,43 @@
+// ==========================================================================
+// fas_seq_cosim.sv : sequencer wrapper for ngspice d_cosim
+// ==========================================================================
+// One input and one output vector: the d_cosim node lists map to the
+// vectors MSB first, so a deck lists [tm1 tm0 rst_n clk] and
+// [vld rcf xfb xfa smp7 .. smp0 trk7 .. trk0].
+//
+//   din   bit   signal        dout  bit      signal
+//         3     tm[1]               19       vld
+//         2     tm[0]               18       rcf
+//         1     rst_n               17       xfb
+//         0     clk                 16       xfa
+//                                   15..8    smp[7:0]
+//                                   7..0     trk[7:0]
+//
+// The 150 ps clock-to-output delay stands in for a standard-cell flop and
+// belongs to the co-simulation only.
+`timescale 1ns/1ps
+
+module fas_seq_cosim (
+  input  logic [3:0]  din,
+  output logic [19:0] dout
+);
+
+  logic [7:0] trk, smp;
+  logic       xfa, xfb, rcf, vld;
+
+  fas_seq sequencer (
+    .clk   (din[0]),
+    .rst_n (din[1]),
+    .tm    (din[3:2]),
+    .trk   (trk),
+    .smp   (smp),
+    .xfa   (xfa),
+    .xfb   (xfb),
+    .rcf   (rcf),
+    .vld   (vld)
+  );
+
+  // clock-to-output delay
+  assign #0.15 dout = {vld, rcf, xfb, xfa, smp, trk};
+
+endmodule
