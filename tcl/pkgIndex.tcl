@@ -1,0 +1,4 @@
+# ==========================================================================
+# pkgIndex.tcl : package index of the measurement library
+# ==========================================================================
+package ifneeded fas_measure 1.0 [list source [file join $dir fas_measure.tcl]]
