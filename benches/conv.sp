@@ -1,0 +1,44 @@
+* conv: whole sampler converting a 200.78125 MHz tone from power-up
+* ==========================================================================
+* conv.sp : whole circuit, 64-sample coherent record at 50 MS/s
+* ==========================================================================
+* The post script takes the output at the rising CLK edge inside each vld
+* pulse, refuses the record if a unit samples other than once a frame or vld
+* flags a set that did not fully track, and prints SNDR, SFDR and gain.
+
+.include whole_circuit.sp
+.param vdd=1.2 vddd=1.2
+.param fin=200.78125meg ain=0.1
+
+* ---- input: CM 0.25 V, 0.4 Vpp differential --------------------------------------
+VSP SINP 0 sin(0.25 {ain} {fin} 0 0 0)
+VSN SINN 0 sin(0.25 {-ain} {fin} 0 0 0)
+
+* ---- normal mode -----------------------------------------------------------------------
+VTM0 TM0 0 0
+VTM1 TM1 0 0
+
+* two settling outputs and 64 recorded ones
+.tran 0.5n 1.4u uic
+
+.control
+run
+rusage totiter tranpoints cputime
+set wr_singlescale
+set wr_vecnames
+let vout = v(outp) - v(outn)
+let clk = v(clk)
+let vld = v(vld)
+let xa = v(xdut.xa)
+let xb = v(xdut.xb)
+let bp0 = v(xdut.bp0)
+let bp1 = v(xdut.bp1)
+let bp2 = v(xdut.bp2)
+let bp3 = v(xdut.bp3)
+let bp4 = v(xdut.bp4)
+let bp5 = v(xdut.bp5)
+let bp6 = v(xdut.bp6)
+let bp7 = v(xdut.bp7)
+wrdata conv.txt vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7
+.endc
+.end

@@ -1,0 +1,92 @@
+* ==========================================================================
+* fas_top.sp : sampler top level with estimated wire loads
+* ==========================================================================
+* The phase sequencer is the subcircuit fas_seq: the decks define it, as the
+* RTL in d_cosim or as the kit's standard cells.
+
+.subckt fas_top VDDA VDDD VSS INP INN CLK RST_N TM0 TM1 IREF OUTP OUTN VLD
+
+* ---- clocks and sequencer ---------------------------------------------------
+XCLK CLK CLKI CLKD VDDD VSS fas_clkin
+XSEQ CLKD RST_N TM0 TM1 TRK0 TRK1 TRK2 TRK3 TRK4 TRK5 TRK6 TRK7
++ SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 XFA XFB RCFW VLD VDDD VSS fas_seq
+
+* ---- unit drivers, one CLKI branch each ----------------------------------------
+XU0 CLKI0 TRK0 SMP0 BP0 IN0 VDDD VSS fas_udrv
+XU1 CLKI1 TRK1 SMP1 BP1 IN1 VDDD VSS fas_udrv
+XU2 CLKI2 TRK2 SMP2 BP2 IN2 VDDD VSS fas_udrv
+XU3 CLKI3 TRK3 SMP3 BP3 IN3 VDDD VSS fas_udrv
+XU4 CLKI4 TRK4 SMP4 BP4 IN4 VDDD VSS fas_udrv
+XU5 CLKI5 TRK5 SMP5 BP5 IN5 VDDD VSS fas_udrv
+XU6 CLKI6 TRK6 SMP6 BP6 IN6 VDDD VSS fas_udrv
+XU7 CLKI7 TRK7 SMP7 BP7 IN7 VDDD VSS fas_udrv
+
+* ---- phases ------------------------------------------------------------------
+XPH XFA XFB RCFW XA XB RCF P1 P2 VDDD VSS fas_phgen
+
+* ---- sampler core -------------------------------------------------------------
+XCORE INP INN SUMP SUMN OUTP OUTN VCMI BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7
++ IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 XA XB RCF VSS fas_core
+
+* ---- charge-transfer amplifier ----------------------------------------------------
+* SUMP on the inverting input: Cf from SUMP to OUTP closes the loop
+XOTA SUMN SUMP OUTP OUTN VCTRL VBP VBPC VBNC VBN VDDA VSS fas_ota
+XCMFB OUTP OUTN VCMO VBREF VCTRL P1 P2 VDDD VSS fas_cmfb
+XBIAS IREF VBP VBPC VBNC VBN VBREF VCMI VCMO VDDA VSS fas_bias
+
+* ---- output short in reset -------------------------------------------------------
+* with SUMP and SUMN at VCMI and OUTP tied to OUTN the differential charge on
+* Cf goes to zero while the OTA stays in its loop
+XSHORT OUTP OUTN RCF VDDD VSS fas_bsw
+
+* ==========================================================================
+* estimated wire loads (until the core is drawn and extracted)
+* ==========================================================================
+* input tree: pin to eight unit input switches, per side
+CWINP INP VSS 150f
+CWINN INN VSS 150f
+* SUM nodes: transfer switches, unit right plates, Cf, reset and OTA input
+CWSUMP SUMP VSS 60f
+CWSUMN SUMN VSS 60f
+* CLKI star: equal branches of ~200 um
+RWCK0 CLKI CLKI0 15
+RWCK1 CLKI CLKI1 15
+RWCK2 CLKI CLKI2 15
+RWCK3 CLKI CLKI3 15
+RWCK4 CLKI CLKI4 15
+RWCK5 CLKI CLKI5 15
+RWCK6 CLKI CLKI6 15
+RWCK7 CLKI CLKI7 15
+CWCK0 CLKI0 VSS 20f
+CWCK1 CLKI1 VSS 20f
+CWCK2 CLKI2 VSS 20f
+CWCK3 CLKI3 VSS 20f
+CWCK4 CLKI4 VSS 20f
+CWCK5 CLKI5 VSS 20f
+CWCK6 CLKI6 VSS 20f
+CWCK7 CLKI7 VSS 20f
+* switch gate lines: driver to unit
+CWBP0 BP0 VSS 10f
+CWBP1 BP1 VSS 10f
+CWBP2 BP2 VSS 10f
+CWBP3 BP3 VSS 10f
+CWBP4 BP4 VSS 10f
+CWBP5 BP5 VSS 10f
+CWBP6 BP6 VSS 10f
+CWBP7 BP7 VSS 10f
+CWIN0 IN0 VSS 20f
+CWIN1 IN1 VSS 20f
+CWIN2 IN2 VSS 20f
+CWIN3 IN3 VSS 20f
+CWIN4 IN4 VSS 20f
+CWIN5 IN5 VSS 20f
+CWIN6 IN6 VSS 20f
+CWIN7 IN7 VSS 20f
+CWXA XA VSS 50f
+CWXB XB VSS 50f
+CWRCF RCF VSS 40f
+* outputs: OTA to Cf, the short and the CMFB
+CWOUTP OUTP VSS 30f
+CWOUTN OUTN VSS 30f
+
+.ends fas_top
