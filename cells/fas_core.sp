@@ -3,7 +3,8 @@
 * ==========================================================================
 
 .subckt fas_core INP INN SUMP SUMN OUTP OUTN VCMI
-+ BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 XA XB RCF VSS
++ BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7
++ HOLD0 HOLD1 HOLD2 HOLD3 HOLD4 HOLD5 HOLD6 HOLD7 XA XB RCF VSS
 
 * ---- unit 0 (set A) --------------------------------------------------
 * input switches: Ron <= 40 ohm at ss/-40 C/1.08 V at the top of the swing (0.35 V)
@@ -18,8 +19,11 @@ XMBP0 RP0 BP0 RN0 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 * common-mode switches: only hold the plates near VCMI, kept small
 XMCP0 RP0 BP0 VCMI VSS sg13_lv_nmos w=1u l=0.13u
 XMCN0 RN0 BP0 VCMI VSS sg13_lv_nmos w=1u l=0.13u
-* transfer: left plates shorted P to N, right plates onto SUM; Ron <= 450 ohm
-XMTL0 LP0 XA LN0 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+* hold: left plates on VCMI whenever the unit is not tracking, through the
+* transfer too, so they never float; Ron <= 450 ohm
+XMHP0 LP0 HOLD0 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHN0 LN0 HOLD0 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
+* transfer: right plates onto SUM; Ron <= 450 ohm
 XMTP0 RP0 XA SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN0 RN0 XA SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
@@ -31,7 +35,8 @@ XCUN1 RN1 LN1 cap_cmim w=12.86u l=12.86u
 XMBP1 RP1 BP1 RN1 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 XMCP1 RP1 BP1 VCMI VSS sg13_lv_nmos w=1u l=0.13u
 XMCN1 RN1 BP1 VCMI VSS sg13_lv_nmos w=1u l=0.13u
-XMTL1 LP1 XA LN1 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHP1 LP1 HOLD1 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHN1 LN1 HOLD1 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTP1 RP1 XA SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN1 RN1 XA SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
@@ -43,7 +48,8 @@ XCUN2 RN2 LN2 cap_cmim w=12.86u l=12.86u
 XMBP2 RP2 BP2 RN2 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 XMCP2 RP2 BP2 VCMI VSS sg13_lv_nmos w=1u l=0.13u
 XMCN2 RN2 BP2 VCMI VSS sg13_lv_nmos w=1u l=0.13u
-XMTL2 LP2 XA LN2 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHP2 LP2 HOLD2 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHN2 LN2 HOLD2 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTP2 RP2 XA SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN2 RN2 XA SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
@@ -55,7 +61,8 @@ XCUN3 RN3 LN3 cap_cmim w=12.86u l=12.86u
 XMBP3 RP3 BP3 RN3 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 XMCP3 RP3 BP3 VCMI VSS sg13_lv_nmos w=1u l=0.13u
 XMCN3 RN3 BP3 VCMI VSS sg13_lv_nmos w=1u l=0.13u
-XMTL3 LP3 XA LN3 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHP3 LP3 HOLD3 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHN3 LN3 HOLD3 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTP3 RP3 XA SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN3 RN3 XA SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
@@ -67,7 +74,8 @@ XCUN4 RN4 LN4 cap_cmim w=12.86u l=12.86u
 XMBP4 RP4 BP4 RN4 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 XMCP4 RP4 BP4 VCMI VSS sg13_lv_nmos w=1u l=0.13u
 XMCN4 RN4 BP4 VCMI VSS sg13_lv_nmos w=1u l=0.13u
-XMTL4 LP4 XB LN4 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHP4 LP4 HOLD4 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHN4 LN4 HOLD4 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTP4 RP4 XB SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN4 RN4 XB SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
@@ -79,7 +87,8 @@ XCUN5 RN5 LN5 cap_cmim w=12.86u l=12.86u
 XMBP5 RP5 BP5 RN5 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 XMCP5 RP5 BP5 VCMI VSS sg13_lv_nmos w=1u l=0.13u
 XMCN5 RN5 BP5 VCMI VSS sg13_lv_nmos w=1u l=0.13u
-XMTL5 LP5 XB LN5 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHP5 LP5 HOLD5 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHN5 LN5 HOLD5 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTP5 RP5 XB SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN5 RN5 XB SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
@@ -91,7 +100,8 @@ XCUN6 RN6 LN6 cap_cmim w=12.86u l=12.86u
 XMBP6 RP6 BP6 RN6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 XMCP6 RP6 BP6 VCMI VSS sg13_lv_nmos w=1u l=0.13u
 XMCN6 RN6 BP6 VCMI VSS sg13_lv_nmos w=1u l=0.13u
-XMTL6 LP6 XB LN6 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHP6 LP6 HOLD6 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHN6 LN6 HOLD6 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTP6 RP6 XB SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN6 RN6 XB SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
@@ -103,7 +113,8 @@ XCUN7 RN7 LN7 cap_cmim w=12.86u l=12.86u
 XMBP7 RP7 BP7 RN7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 XMCP7 RP7 BP7 VCMI VSS sg13_lv_nmos w=1u l=0.13u
 XMCN7 RN7 BP7 VCMI VSS sg13_lv_nmos w=1u l=0.13u
-XMTL7 LP7 XB LN7 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHP7 LP7 HOLD7 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMHN7 LN7 HOLD7 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTP7 RP7 XB SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN7 RN7 XB SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 

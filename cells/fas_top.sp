@@ -12,21 +12,22 @@ XSEQ CLKD RST_N TM0 TM1 TRK0 TRK1 TRK2 TRK3 TRK4 TRK5 TRK6 TRK7
 + SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 XFA XFB RCFW VLD VDDD VSS fas_seq
 
 * ---- unit drivers, one CLKI branch each ----------------------------------------
-XU0 CLKI0 TRK0 SMP0 BP0 IN0 VDDD VSS fas_udrv
-XU1 CLKI1 TRK1 SMP1 BP1 IN1 VDDD VSS fas_udrv
-XU2 CLKI2 TRK2 SMP2 BP2 IN2 VDDD VSS fas_udrv
-XU3 CLKI3 TRK3 SMP3 BP3 IN3 VDDD VSS fas_udrv
-XU4 CLKI4 TRK4 SMP4 BP4 IN4 VDDD VSS fas_udrv
-XU5 CLKI5 TRK5 SMP5 BP5 IN5 VDDD VSS fas_udrv
-XU6 CLKI6 TRK6 SMP6 BP6 IN6 VDDD VSS fas_udrv
-XU7 CLKI7 TRK7 SMP7 BP7 IN7 VDDD VSS fas_udrv
+XU0 CLKI0 TRK0 SMP0 BP0 IN0 HOLD0 VDDD VSS fas_udrv
+XU1 CLKI1 TRK1 SMP1 BP1 IN1 HOLD1 VDDD VSS fas_udrv
+XU2 CLKI2 TRK2 SMP2 BP2 IN2 HOLD2 VDDD VSS fas_udrv
+XU3 CLKI3 TRK3 SMP3 BP3 IN3 HOLD3 VDDD VSS fas_udrv
+XU4 CLKI4 TRK4 SMP4 BP4 IN4 HOLD4 VDDD VSS fas_udrv
+XU5 CLKI5 TRK5 SMP5 BP5 IN5 HOLD5 VDDD VSS fas_udrv
+XU6 CLKI6 TRK6 SMP6 BP6 IN6 HOLD6 VDDD VSS fas_udrv
+XU7 CLKI7 TRK7 SMP7 BP7 IN7 HOLD7 VDDD VSS fas_udrv
 
 * ---- phases ------------------------------------------------------------------
 XPH XFA XFB RCFW XA XB RCF P1 P2 VDDD VSS fas_phgen
 
 * ---- sampler core -------------------------------------------------------------
 XCORE INP INN SUMP SUMN OUTP OUTN VCMI BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7
-+ IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 XA XB RCF VSS fas_core
++ IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 HOLD0 HOLD1 HOLD2 HOLD3 HOLD4 HOLD5 HOLD6 HOLD7
++ XA XB RCF VSS fas_core
 
 * ---- charge-transfer amplifier ----------------------------------------------------
 * SUMP on the inverting input: Cf from SUMP to OUTP closes the loop
@@ -82,6 +83,14 @@ CWIN4 IN4 VSS 20f
 CWIN5 IN5 VSS 20f
 CWIN6 IN6 VSS 20f
 CWIN7 IN7 VSS 20f
+CWHOLD0 HOLD0 VSS 10f
+CWHOLD1 HOLD1 VSS 10f
+CWHOLD2 HOLD2 VSS 10f
+CWHOLD3 HOLD3 VSS 10f
+CWHOLD4 HOLD4 VSS 10f
+CWHOLD5 HOLD5 VSS 10f
+CWHOLD6 HOLD6 VSS 10f
+CWHOLD7 HOLD7 VSS 10f
 CWXA XA VSS 50f
 CWXB XB VSS 50f
 CWRCF RCF VSS 40f

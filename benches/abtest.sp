@@ -1,0 +1,44 @@
+* abtest: whole sampler in normal mode, then set A alone, then set B alone
+* ==========================================================================
+* abtest.sp : A/B spur, measured and predicted from the test modes
+* ==========================================================================
+* A 64-sample normal record, then TM = 01 and 32 outputs of set A alone, then
+* TM = 10 and 32 outputs of set B alone, as the tester takes them. Each mode
+* change lands between vld pulses; the sequencer withholds vld for every set
+* whose life it crosses.
+
+.include whole_circuit.sp
+.param vdd=1.2 vddd=1.2
+.param fin=200.78125meg ain=0.1
+
+* ---- input: CM 0.25 V, 0.4 Vpp differential --------------------------------------
+VSP SINP 0 sin(0.25 {ain} {fin} 0 0 0)
+VSN SINN 0 sin(0.25 {-ain} {fin} 0 0 0)
+
+* ---- modes: 00 until 1385 ns, 01 until 2705 ns, then 10 ----------------------------------
+VTM0 TM0 0 pwl(0 0 1385n 0 1385.05n {vddd} 2705n {vddd} 2705.05n 0)
+VTM1 TM1 0 pwl(0 0 2705n 0 2705.05n {vddd})
+
+.tran 0.5n 4.05u uic
+
+.control
+run
+rusage totiter tranpoints cputime
+set wr_singlescale
+set wr_vecnames
+let vout = v(outp) - v(outn)
+let clk = v(clk)
+let vld = v(vld)
+let xa = v(xdut.xa)
+let xb = v(xdut.xb)
+let bp0 = v(xdut.bp0)
+let bp1 = v(xdut.bp1)
+let bp2 = v(xdut.bp2)
+let bp3 = v(xdut.bp3)
+let bp4 = v(xdut.bp4)
+let bp5 = v(xdut.bp5)
+let bp6 = v(xdut.bp6)
+let bp7 = v(xdut.bp7)
+wrdata abtest.txt vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7
+.endc
+.end

@@ -1,0 +1,44 @@
+# ==========================================================================
+# abtest_post.tcl : A/B spur predicted from the test modes against normal
+# ==========================================================================
+# Run by signoff after benches/abtest.sp, from the project root, with
+# SIGNOFF_DIR and SIGNOFF_VDDD set. Any refusal or missing input exits non-zero.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require fas_measure
+
+set vddd [expr {$env(SIGNOFF_VDDD)}]
+set names {vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7}
+set data [fas_measure::read_wrdata [file join $env(SIGNOFF_DIR) abtest.txt] $names]
+
+# ---- records: 64 normal outputs, then 32 of each set alone -------------------
+proc take {data vddd count skip set} {
+    set record [fas_measure::sample_record $data $vddd $count $skip]
+    fas_measure::check_record $data $vddd $record
+    if {$set ne "" && [lsort -unique [dict get $record sets]] ne $set} {
+        error "record refused: the set $set record holds outputs of [lsort -unique [dict get $record sets]]"
+    }
+    return $record
+}
+set normal [take $data $vddd 64 2 ""]
+set alone_a [take $data $vddd 32 66 A]
+set alone_b [take $data $vddd 32 98 B]
+
+# ---- measured spur at fo/2 - f (bin 31) ------------------------------------------
+set measured [fas_measure::spur_dbc [fas_measure::dft [dict get $normal samples]] 1 31]
+
+# ---- predicted spur --------------------------------------------------------------------
+# The tester counts the CLK cycles from the first output of A's record to the
+# first of B's; GB is turned back by the low IF's advance over that time.
+foreach name {a b} {
+    set gain [fas_measure::complex_gain [fas_measure::dft [dict get [set alone_$name] samples]] 1 0.2 0.0]
+    set complex($name) [list [dict get $gain re] [dict get $gain im]]
+}
+set cycles [expr {round(([lindex [dict get $alone_b times] 0] - [lindex [dict get $alone_a times] 0]) / 5e-9)}]
+set predicted [fas_measure::ab_spur_prediction $complex(a) $complex(b) [expr {$cycles * 5e-9}]]
+
+puts "measured_dbc = [format %.3f $measured]"
+puts "predicted_dbc = [format %.3f $predicted]"
+puts "offset_cycles = $cycles"
+puts "pred_err_db = [format %.3f [fas_measure::prediction_error $predicted $measured]]"

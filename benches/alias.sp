@@ -1,0 +1,46 @@
+* alias: whole sampler, records at 200.78125, 250.78125 and 300.78125 MHz
+* ==========================================================================
+* alias.sp : passband and folding-tone gains in one run
+* ==========================================================================
+* Three coherent 64-sample records follow each other. The tone changes between
+* the last sample of one record and the first of the next (87.5 ns + 1.28 us x
+* n), where only a unit that samples 2.5 ns later is tracking, so no output
+* mixes two tones.
+
+.include whole_circuit.sp
+.param vdd=1.2 vddd=1.2 ain=0.1
+.param f1=200.78125meg f2=250.78125meg f3=300.78125meg
+.param change2=1367.5n change3=2647.5n
+
+* ---- input: CM 0.25 V, 0.4 Vpp differential, three tones in turn -------------------
+BSP SINP 0 V = 0.25 + ain * (time < change2 ? sin(2*pi*f1*time) : time < change3 ? sin(2*pi*f2*time) : sin(2*pi*f3*time))
+BSN SINN 0 V = 0.25 - ain * (time < change2 ? sin(2*pi*f1*time) : time < change3 ? sin(2*pi*f2*time) : sin(2*pi*f3*time))
+
+* ---- normal mode -----------------------------------------------------------------------
+VTM0 TM0 0 0
+VTM1 TM1 0 0
+
+* two settling outputs and three records of 64
+.tran 0.5n 3.95u uic
+
+.control
+run
+rusage totiter tranpoints cputime
+set wr_singlescale
+set wr_vecnames
+let vout = v(outp) - v(outn)
+let clk = v(clk)
+let vld = v(vld)
+let xa = v(xdut.xa)
+let xb = v(xdut.xb)
+let bp0 = v(xdut.bp0)
+let bp1 = v(xdut.bp1)
+let bp2 = v(xdut.bp2)
+let bp3 = v(xdut.bp3)
+let bp4 = v(xdut.bp4)
+let bp5 = v(xdut.bp5)
+let bp6 = v(xdut.bp6)
+let bp7 = v(xdut.bp7)
+wrdata alias.txt vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7
+.endc
+.end

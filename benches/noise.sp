@@ -1,0 +1,163 @@
+* noise : input-referred noise estimate of the transfer configuration
+* ==========================================================================
+* noise.sp : OTA noise from .noise plus sampled kT/C
+* ==========================================================================
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/fas_core.sp
+.include ../cells/fas_ota.sp
+.include ../cells/fas_cmfb.sp
+.include ../cells/fas_bias.sp
+.include ../cells/fas_bsw.sp
+
+* ---- supplies and reference ----------------------------------------------
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+IREF vdda iref 10u
+
+* ---- input source: 25 ohm each leg at 0.25 V ------------------------------
+VINP srcp 0 dc 0.25 ac 1
+VINN srcn 0 0.25
+RSP srcp inp 25
+RSN srcn inn 25
+
+* ---- transfer phase: set A on the SUM nodes, P1, reset off ----------------
+VXA xa 0 {vddd}
+VP1 p1 0 {vddd}
+VOFF off 0 0
+
+* ---- circuit ----------------------------------------------------------------
+* the OTA's inverting input is on SUMP
+XBIAS iref vbp vbpc vbnc vbn vbref vcmi vcmo vdda 0 fas_bias
+XCORE inp inn sump sumn outp outn vcmi off off off off off off off off
++ off off off off off off off off xa off off 0 fas_core
+XOTA sumn sump outp outn vctrl vbp vbpc vbnc vbn vdda 0 fas_ota
+XCMFB outp outn vcmo vbref vctrl p1 off vddd 0 fas_cmfb
+XSHORT outp outn off vddd 0 fas_bsw
+CLP outp 0 0.3p
+CLN outn 0 0.3p
+
+* ---- estimated wire loads, as in fas_top ---------------------------------------
+CWSUMP sump 0 60f
+CWSUMN sumn 0 60f
+CWOUTP outp 0 30f
+CWOUTN outn 0 30f
+
+* ---- DC bias of the floating nodes ---------------------------------------------
+* the SUM nodes and VCTRL hold only charge in this phase: 1 GH chokes (noiseless)
+* give them their DC level and are open over the analysed band; the shunt does
+* the same for the other charge-only nodes (refresh capacitors, idle units)
+LSP sump vcmi 1G
+LSN sumn vcmi 1G
+LCT vctrl vset 1G
+VSET vset 0 0.4
+.options rshunt=1e12
+
+* ---- simulation temperature, for kT ------------------------------------------------
+BTEMP celsius 0 v = temper
+
+.control
+save all
+op
+set vcmo_dc = $&v(vcmo)
+let bound = v(vbref) - 0.2
+set low = $&bound
+let bound = v(vbref) + 0.2
+set high = $&bound
+
+* ---- VCTRL level: bisection on the output common mode -------------------------
+repeat 22
+  let middle = ($low + $high)/2
+  set middle = $&middle
+  alter vset dc = $middle
+  op
+  let cm0 = (v(outp) + v(outn))/2
+  if cm0 > $vcmo_dc
+    set low = $middle
+  else
+    set high = $middle
+  end
+end
+
+* ---- SUM node parasitic, one side --------------------------------------------------
+* OTA input gate, the SUM side of every transfer and reset switch, the wire,
+* and the right-plate side of set A's switches, which the transfer joins to SUMP
+let cp = @n.xota.xmin.nsg13_lv_pmos[cgg]
+let cp = cp + @n.xcore.xmrp.nsg13_lv_nmos[cjd] + @n.xcore.xmrp.nsg13_lv_nmos[cgdol]
+let cp = cp + @cwsump[capacitance]
+let cp = cp + @n.xcore.xmtp0.nsg13_lv_nmos[cjs] + @n.xcore.xmtp0.nsg13_lv_nmos[cgsol]
+let cp = cp + @n.xcore.xmtp1.nsg13_lv_nmos[cjs] + @n.xcore.xmtp1.nsg13_lv_nmos[cgsol]
+let cp = cp + @n.xcore.xmtp2.nsg13_lv_nmos[cjs] + @n.xcore.xmtp2.nsg13_lv_nmos[cgsol]
+let cp = cp + @n.xcore.xmtp3.nsg13_lv_nmos[cjs] + @n.xcore.xmtp3.nsg13_lv_nmos[cgsol]
+let cp = cp + @n.xcore.xmtp4.nsg13_lv_nmos[cjs] + @n.xcore.xmtp4.nsg13_lv_nmos[cgsol]
+let cp = cp + @n.xcore.xmtp5.nsg13_lv_nmos[cjs] + @n.xcore.xmtp5.nsg13_lv_nmos[cgsol]
+let cp = cp + @n.xcore.xmtp6.nsg13_lv_nmos[cjs] + @n.xcore.xmtp6.nsg13_lv_nmos[cgsol]
+let cp = cp + @n.xcore.xmtp7.nsg13_lv_nmos[cjs] + @n.xcore.xmtp7.nsg13_lv_nmos[cgsol]
+let cp = cp + @n.xcore.xmtp0.nsg13_lv_nmos[cjd] + @n.xcore.xmtp0.nsg13_lv_nmos[cgdol]
+let cp = cp + @n.xcore.xmbp0.nsg13_lv_nmos[cjd] + @n.xcore.xmbp0.nsg13_lv_nmos[cgdol]
+let cp = cp + @n.xcore.xmcp0.nsg13_lv_nmos[cjd] + @n.xcore.xmcp0.nsg13_lv_nmos[cgdol]
+let cp = cp + @n.xcore.xmtp1.nsg13_lv_nmos[cjd] + @n.xcore.xmtp1.nsg13_lv_nmos[cgdol]
+let cp = cp + @n.xcore.xmbp1.nsg13_lv_nmos[cjd] + @n.xcore.xmbp1.nsg13_lv_nmos[cgdol]
+let cp = cp + @n.xcore.xmcp1.nsg13_lv_nmos[cjd] + @n.xcore.xmcp1.nsg13_lv_nmos[cgdol]
+let cp = cp + @n.xcore.xmtp2.nsg13_lv_nmos[cjd] + @n.xcore.xmtp2.nsg13_lv_nmos[cgdol]
+let cp = cp + @n.xcore.xmbp2.nsg13_lv_nmos[cjd] + @n.xcore.xmbp2.nsg13_lv_nmos[cgdol]
+let cp = cp + @n.xcore.xmcp2.nsg13_lv_nmos[cjd] + @n.xcore.xmcp2.nsg13_lv_nmos[cgdol]
+let cp = cp + @n.xcore.xmtp3.nsg13_lv_nmos[cjd] + @n.xcore.xmtp3.nsg13_lv_nmos[cgdol]
+let cp = cp + @n.xcore.xmbp3.nsg13_lv_nmos[cjd] + @n.xcore.xmbp3.nsg13_lv_nmos[cgdol]
+let cp = cp + @n.xcore.xmcp3.nsg13_lv_nmos[cjd] + @n.xcore.xmcp3.nsg13_lv_nmos[cgdol]
+let cp_ff = cp*1e15
+echo "sum_parasitic_ff = $&cp_ff"
+
+* ---- unit and feedback capacitance ------------------------------------------------
+let cu = @c.xcore.xcup0.c1[capacitance]
+let cf = @c.xcore.xcfp0.c1[capacitance] + @c.xcore.xcfp1.c1[capacitance]
+let cf = cf + @c.xcore.xcfp2.c1[capacitance] + @c.xcore.xcfp3.c1[capacitance]
+
+set cu = $&cu
+set cf = $&cf
+set cp = $&cp
+set celsius = $&v(celsius)
+
+* ---- OTA noise at the differential output, folded at 50 MS/s ---------------------
+* the next stage samples the output, so the density at 1 MHz collects every
+* alias: S(1 MHz) + sum over k of S(k 50 MHz - 1 MHz) + S(k 50 MHz + 1 MHz),
+* read from two linear sweeps on those frequencies up to 10 GHz
+noise v(outp, outn) vinp lin 201 1e6 10.001e9
+setplot previous
+if abs(frequency[0]/1e6 - 1) > 1e-6 or abs((frequency[1] - frequency[0])/50e6 - 1) > 1e-6
+  echo "noise sweep is off the alias frequencies"
+  quit 1
+end
+let ota_1mhz_nv = onoise_spectrum[0]*1e9
+set ota_1mhz_nv = $&ota_1mhz_nv
+let upper = mean(onoise_spectrum^2)*length(onoise_spectrum)
+set upper = $&upper
+noise v(outp, outn) vinp lin 200 49e6 9.999e9
+setplot previous
+if abs(frequency[0]/49e6 - 1) > 1e-6 or abs((frequency[1] - frequency[0])/50e6 - 1) > 1e-6
+  echo "noise sweep is off the alias frequencies"
+  quit 1
+end
+let lower = mean(onoise_spectrum^2)*length(onoise_spectrum)
+let ota_folded = $upper + lower
+let nyquist = 25e6
+let kt = 1.380649e-23*($celsius + 273.15)
+let sampling = 2*kt/(4*$cu)
+let feedback_reset = 2*kt/$cf
+let sum_reset = 2*kt*$cp/$cf^2
+let total = ota_folded*nyquist + sampling + feedback_reset + sum_reset
+let vn_nv = sqrt(total/nyquist)*1e9
+let ota_nv = sqrt(ota_folded)*1e9
+let sampling_nv = sqrt(sampling/nyquist)*1e9
+let feedback_reset_nv = sqrt(feedback_reset/nyquist)*1e9
+let sum_reset_nv = sqrt(sum_reset/nyquist)*1e9
+echo "vn_nv = $&vn_nv"
+echo "ota_nv = $&ota_nv"
+echo "ota_1mhz_nv = $ota_1mhz_nv"
+echo "sampling_nv = $&sampling_nv"
+echo "feedback_reset_nv = $&feedback_reset_nv"
+echo "sum_reset_nv = $&sum_reset_nv"
+.endc
+.end

@@ -1,0 +1,20 @@
+# ==========================================================================
+# sim.tcl : whole-circuit conversion at typical, figures printed
+# ==========================================================================
+# Runs the conv bench (the whole circuit from power-up, the sequencer RTL in
+# d_cosim) at the typical corner through signoff and prints its figures.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+if {[auto_execok signoff] eq ""} {
+    puts stderr "sim: the signoff command is not on the path"
+    exit 1
+}
+set started [clock milliseconds]
+set status [catch {exec signoff sim signoff/sampler.toml conv --corner tt >@ stdout 2>@ stderr} message]
+puts "sim: conv at tt took [expr {([clock milliseconds] - $started) / 1000}] s of wall time"
+if {$status} {
+    puts stderr "sim: $message"
+    exit 1
+}

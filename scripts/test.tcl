@@ -1,0 +1,80 @@
+# ==========================================================================
+# test.tcl : every test of the project, then the sign-off run
+# ==========================================================================
+# The measurement library's tcltests, the own tests of the unit driver and
+# the switches, and `signoff run` on each configuration in signoff/; then the
+# list of open items. An own test that fails is a listed miss when
+# signoff/pending holds the row own:CASE with its reason; any other failure,
+# and a listed row whose case passes, fails the suite.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+set suites_passed 0
+set suites_failed 0
+
+proc verdict {name ok text} {
+    puts "test: $name [expr {$ok ? "passed" : "FAILED"}]$text"
+    if {$ok} {incr ::suites_passed} else {incr ::suites_failed}
+}
+
+# Run a command, echo its output, and return {exit-status output}.
+proc run {args} {
+    set channel [open |[list {*}$args 2>@1] r]
+    set output ""
+    while {[gets $channel line] >= 0} {
+        puts $line
+        append output $line \n
+    }
+    set status [catch {close $channel}]
+    list $status $output
+}
+
+# ---- tools ---------------------------------------------------------------------
+foreach tool {tclsh ngspice iverilog signoff} {
+    if {[auto_execok $tool] eq ""} {
+        puts stderr "test: $tool is not on the path"
+        exit 1
+    }
+}
+
+# ---- measurement library -----------------------------------------------------------
+lassign [run tclsh tests/tcl/all.tcl] status output
+verdict measurements [expr {$status == 0}] ""
+
+# ---- own tests, against the listed misses -------------------------------------------
+set listed {}
+foreach line [split [read [set file [open signoff/pending]]][close $file] \n] {
+    if {[regexp {^own:(\S+)\s+(.*)$} $line -> case reason]} {dict set listed $case $reason}
+}
+lassign [run tclsh tests/run_own.tcl] status output
+set failures {}
+set passes {}
+foreach line [split $output \n] {
+    if {[regexp {^FAIL (\S+)} $line -> case]} {lappend failures $case}
+    if {[regexp {^PASS (\S+)} $line -> case]} {lappend passes $case}
+}
+set unlisted [lmap case $failures {expr {[dict exists $listed $case] ? [continue] : $case}}]
+set stale [lmap case $passes {expr {[dict exists $listed $case] ? $case : [continue]}}]
+set ok [expr {[llength $passes] > 0 && [llength $unlisted] == 0 && [llength $stale] == 0}]
+set text ": [llength $passes] passed, [llength $failures] listed misses"
+if {[llength $unlisted]} {append text ", not listed: [join $unlisted {, }]"}
+if {[llength $stale]} {append text ", listed but passing: [join $stale {, }]"}
+if {[llength $passes] + [llength $failures] == 0} {append text ", no case ran"}
+verdict own $ok $text
+
+# ---- sign-off, each configuration whole ------------------------------------------------
+foreach config [lsort [glob signoff/*.toml]] {
+    if {[string match *.limits.toml $config]} continue
+    lassign [run signoff run $config] status output
+    set last [lindex [split [string trim $output] \n] end]
+    set ok [expr {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $last]}]
+    verdict "signoff [file rootname [file tail $config]]" $ok ": $last"
+}
+
+# ---- open items --------------------------------------------------------------------
+puts "\nOpen items (signoff/pending):"
+puts [string trimright [read [set file [open signoff/pending]]][close $file]]
+
+puts "\ntest: $suites_passed passed, $suites_failed failed"
+exit [expr {$suites_failed > 0}]

@@ -1,0 +1,75 @@
+# Design failures: OTA, CMFB, bias and bootstrapped switch
+
+Each entry gives what failed, its cause and its fix. Figures are from ngspice runs of the
+schematic (benches ota_tran, ota_ac, noise and block-level checks).
+
+## 1. Control level off its replica by 57 mV
+
+The CMFB balanced with VCTRL 57 mV below VBREF at typical, which would have put the output
+common mode 57 mV below VCMO. The bias diodes had other finger widths than the OTA devices
+they set, and the folding sinks and PMOS sources sat at other drain voltages than the diodes.
+Fix: every mirror uses the finger of the device it biases, and VBREF comes from a half-circuit
+replica of the OTA (tail, input device at VCMI, source, both cascodes, fixed and controlled
+sinks) at the OTA's own current densities and drain voltages. The offset is now 1 to 4 mV.
+
+## 2. PMOS sources in the linear region
+
+At typical the sources had Vds - Vdsat = -50 mV. The cascode bias diode had no body effect,
+while the cascodes sit with their sources 0.25 V below their n-well, and the sources ran at a
+high current density. Fix: the diode sits below its resistor with its n-well at VDDA, and the
+sources are wider.
+
+## 3. PMOS cascode out of saturation at ss, -40 C, 1.08 V
+
+At full-scale output the PMOS cascode on the high side had -10 mV of margin. A fixed 0.27 V
+across the sources leaves 0.16 V to the cascode at the low supply. Fix: the drop across the
+sources comes from a VDDA divider (0.24 V at 1.08 V, 0.28 V at 1.32 V).
+
+## 4. Open-loop gain below 60 dB (open)
+
+The first cut (input pair l = 0.13 um, sinks 0.5 um, cascodes 0.2 um) had 40 dB. The kit's
+thin-oxide NMOS has an intrinsic gain of only 15 to 30 even at l = 1 to 2 um, and the fold
+node sees the sinks, the input pair and the cascode in parallel (about 2.4 kohm). Longer
+channels raised it to 41 to 49 dB over the corners. A common-source booster on the NMOS
+cascodes would set the fold node at a long-channel Vgs, 0.25 to 0.42 V over the corners, which
+the output swing cannot spare at ss, -40 C. Not fixed: 60 dB needs a gain-boosted NMOS cascode
+with a level-shifted booster, or another topology.
+
+## 5. Noise over 60 nV/rtHz
+
+With the source current equal to the input current the noise bench gave 62 to 63.5 nV/rtHz.
+The sinks and sources gave 55 % of the OTA's noise power. Fix: the sources carry two thirds of
+the input current and the sinks run at twice the current density. Typical is now 59.7 nV/rtHz.
+
+## 6. CMFB output common mode 130 to 280 mV above VCMO
+
+Over 30 periods the output common mode settled far above VCMO. Two causes in the bootstrapped
+switch. At turn-off the bottom plate was grounded while XMIN still conducted, which pulled
+port A down by 2.2 fC each period. Fix: a weak, slow bottom-plate pull-down, so the gate falls
+first (0.37 fC left). At every turn-on the bootstrap capacitor's bottom plate also draws about
+4 fC from port A, which goes to ground at turn-off. Between the refresh capacitor's right plate
+and VCTRL both ports hold only charge, so the CMFB settled with that charge as an offset, and on
+VCMO (34 kohm) it is a DC load of 15 mV. Fix: the switches on VCMO, VBREF and VCTRL are plain
+NMOS at l = 0.5 um, whose low threshold conducts there with the gate at VDDD (at most 70 kohm at
+0.55 V, ss, -40 C); only the output side stays bootstrapped. The output common mode now
+settles 3 to 6 mV above VCMO at every corner, and VCMO moves by under 2 mV.
+
+## 7. Operating point lost at ss, -40 C
+
+In ota_ac, gmin and source stepping failed at ss, -40 C. The refresh capacitors, the idle units
+and the bootstrap nodes of a switch that is on have no DC solution. Fix: the benches hold every
+bootstrapped switch off at DC and give it a rising edge in the transient, tie the charge-only
+nodes with rshunt = 1e12, and hold the SUM nodes and VCTRL with chokes in the AC benches.
+
+## 8. Worst saturation margin picked wrongly
+
+margin_min_mv read 90 mV while one device had -10 mV: ngspice's `compose ... values` dropped
+the negative entry. Fix: the benches take the minimum by explicit comparisons.
+
+## 9. OTA noise dominated by a bench artefact at ff, 125 C
+
+Integrating the .noise output from 1 kHz gave 176 nV/rtHz at ff, 125 C. Below the resonance of
+the bias chokes with the SUM capacitance (~3 kHz) the loop opens and the noise rises, and the
+integral picked it up. Fix: the bench sums the output density only at the aliases of 1 MHz at
+50 MS/s (1, 49, 51, 99, 101 MHz and up to 10 GHz), which is the folded density the sampled
+output sees; typical is 57.7 nV/rtHz, ff at 125 C 73.5 nV/rtHz.
