@@ -32,7 +32,7 @@ VOFF off 0 0
 * the OTA's inverting input is on SUMP
 XBIAS iref vbp vbpc vbnc vbn vbref vcmi vcmo vdda 0 fas_bias
 XCORE inp inn sump sumn outp outn vcmi off off off off off off off off
-+ off off off off off off off off xa off off 0 fas_core
++ off off off off off off off off xa xa xa xa off off off off xa off off 0 fas_core
 XOTA sumn sump outp outn vctrl vbp vbpc vbnc vbn vdda 0 fas_ota
 XCMFB outp outn vcmo vbref vctrl p1 off vddd 0 fas_cmfb
 XSHORT outp outn off vddd 0 fas_bsw

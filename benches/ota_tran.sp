@@ -30,9 +30,10 @@ RSN srcn inn 25
 * a bootstrapped switch has no DC on-state, so P2 and the output short start
 * off and rise at 1.3 ns, after P1 (plain switches) has held the refresh
 * capacitors from DC. Set A tracks and samples (bottom plate at 2.0 ns, input
-* switches at 2.3 ns); the reset ends at 3.0 ns and XA and P1 rise 0.3 ns later
+* switches at 2.3 ns, left plates held on VCMI from 2.35 ns); the reset ends at 3.0 ns and XA and P1 rise 0.3 ns later
 VBPA bpa 0 pwl(0 {vddd} 2.0n {vddd} 2.05n 0)
 VINA ina 0 pwl(0 {vddd} 2.3n {vddd} 2.35n 0)
+VHDA hda 0 pwl(0 0 2.35n 0 2.4n {vddd})
 VRCF rcf 0 pwl(0 {vddd} 3.0n {vddd} 3.05n 0)
 VSH short 0 pwl(0 0 1.3n 0 1.35n {vddd} 3.0n {vddd} 3.05n 0)
 VP2 p2 0 pwl(0 0 1.3n 0 1.35n {vddd} 3.0n {vddd} 3.05n 0)
@@ -44,7 +45,7 @@ VOFF off 0 0
 * the OTA's inverting input is on SUMP
 XBIAS iref vbp vbpc vbnc vbn vbref vcmi vcmo vdda 0 fas_bias
 XCORE inp inn sump sumn outp outn vcmi bpa bpa bpa bpa off off off off
-+ ina ina ina ina off off off off xa off rcf 0 fas_core
++ ina ina ina ina off off off off hda hda hda hda off off off off xa off rcf 0 fas_core
 XOTA sumn sump outp outn vctrl vbp vbpc vbnc vbn vdda 0 fas_ota
 XCMFB outp outn vcmo vbref vctrl p1 p2 vddd 0 fas_cmfb
 XSHORT outp outn short vddd 0 fas_bsw

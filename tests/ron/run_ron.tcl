@@ -15,7 +15,7 @@ source [file join $root tests udrv ngspice_run.tcl]
 set devices {
     input         fas_core XMIP0 {0.15 0.25 0.35} 40
     bottom_plate  fas_core XMBP0 {0.15}           100
-    transfer_left fas_core XMTL0 {0.25}           450
+    left_hold     fas_core XMHP0 {0.15 0.35}      450
     transfer_sum  fas_core XMTP0 {0.15}           450
     sum_reset     fas_core XMRP  {0.15}           450
 }
