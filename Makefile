@@ -4,7 +4,7 @@
 
 COSIM := build/rtl/fas_seq_cosim.vvp
 
-.PHONY: all rtl sim test clean
+.PHONY: all rtl sim test alias abtest clean
 
 all: rtl
 
@@ -21,6 +21,10 @@ sim: rtl
 # ---- every test and the sign-off run ----------------------------------------------
 test: rtl
 	tclsh scripts/test.tcl
+
+# ---- long whole-circuit runs, recorded in runs/ (CORNERS=tt,ss SAMPLES=0 narrow them) ---
+alias abtest: rtl
+	tclsh scripts/long.tcl $@ "$(CORNERS)" "$(SAMPLES)"
 
 clean:
 	rm -rf build

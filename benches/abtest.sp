@@ -15,11 +15,12 @@
 VSP SINP 0 sin(0.25 {ain} {fin} 0 0 0)
 VSN SINN 0 sin(0.25 {-ain} {fin} 0 0 0)
 
-* ---- modes: 00 until 1385 ns, 01 until 2705 ns, then 10 ----------------------------------
-VTM0 TM0 0 pwl(0 0 1385n 0 1385.05n {vddd} 2705n {vddd} 2705.05n 0)
-VTM1 TM1 0 pwl(0 0 2705n 0 2705.05n {vddd})
+* ---- modes: 00 until 1665 ns, 01 until 2985 ns, then 10 ----------------------------------
+VTM0 TM0 0 pwl(0 0 1665n 0 1665.05n {vddd} 2985n {vddd} 2985.05n 0)
+VTM1 TM1 0 pwl(0 0 2985n 0 2985.05n {vddd})
 
-.tran 0.5n 4.05u uic
+.save v(tm0) v(tm1)
+.tran 0.5n 4.33u uic
 
 .control
 run
@@ -39,6 +40,8 @@ let bp4 = v(xdut.bp4)
 let bp5 = v(xdut.bp5)
 let bp6 = v(xdut.bp6)
 let bp7 = v(xdut.bp7)
-wrdata abtest.txt vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7
+let tm0 = v(tm0)
+let tm1 = v(tm1)
+wrdata abtest.txt vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 tm0 tm1
 .endc
 .end

@@ -9,21 +9,35 @@ lappend auto_path [file join $root tcl]
 package require fas_measure
 
 set vddd [expr {$env(SIGNOFF_VDDD)}]
-set names {vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7}
+set names {vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 tm0 tm1}
 set data [fas_measure::read_wrdata [file join $env(SIGNOFF_DIR) abtest.txt] $names]
 
 # ---- records: 64 normal outputs, then 32 of each set alone -------------------
-proc take {data vddd count skip set} {
+# A test-mode record starts at the first vld pulse one set life (40 ns) plus
+# the TM synchroniser (20 ns) after the pin changed: every output from there
+# on was tracked and transferred in the new mode.
+proc take {data vddd count skip set {before ""}} {
     set record [fas_measure::sample_record $data $vddd $count $skip]
     fas_measure::check_record $data $vddd $record
     if {$set ne "" && [lsort -unique [dict get $record sets]] ne $set} {
         error "record refused: the set $set record holds outputs of [lsort -unique [dict get $record sets]]"
     }
+    if {$before ne "" && [lindex [dict get $record times] end] >= $before} {
+        error "record refused: the record runs past the next mode change"
+    }
     return $record
 }
-set normal [take $data $vddd 64 2 ""]
-set alone_a [take $data $vddd 32 66 A]
-set alone_b [take $data $vddd 32 98 B]
+set level [expr {$vddd / 2.0}]
+set time [dict get $data time]
+set to_a [lindex [fas_measure::crossings $time [dict get $data tm0] $level rise] 0]
+set to_b [lindex [fas_measure::crossings $time [dict get $data tm1] $level rise] 0]
+if {$to_a eq "" || $to_b eq "" || $to_b <= $to_a} {
+    error "abtest: TM does not change to 01 and then to 10"
+}
+set settle 60e-9
+set normal [take $data $vddd 64 16 "" $to_a]
+set alone_a [take $data $vddd 32 [fas_measure::pulses_before $data $vddd [expr {$to_a + $settle}]] A $to_b]
+set alone_b [take $data $vddd 32 [fas_measure::pulses_before $data $vddd [expr {$to_b + $settle}]] B]
 
 # ---- measured spur at fo/2 - f (bin 31) ------------------------------------------
 set measured [fas_measure::spur_dbc [fas_measure::dft [dict get $normal samples]] 1 31]

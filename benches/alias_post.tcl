@@ -12,8 +12,8 @@ set vddd [expr {$env(SIGNOFF_VDDD)}]
 set names {vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7}
 set data [fas_measure::read_wrdata [file join $env(SIGNOFF_DIR) alias.txt] $names]
 
-# ---- one record a tone: outputs 2-65, 66-129, 130-193 ------------------------
-foreach tone {200 250 300} skip {2 66 130} {
+# ---- one record a tone: outputs 16-79, 80-143, 144-207 ------------------------
+foreach tone {200 250 300} skip {16 80 144} {
     set record [fas_measure::sample_record $data $vddd 64 $skip]
     fas_measure::check_record $data $vddd $record
     set bins [fas_measure::dft [dict get $record samples]]

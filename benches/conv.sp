@@ -18,8 +18,9 @@ VSN SINN 0 sin(0.25 {-ain} {fin} 0 0 0)
 VTM0 TM0 0 0
 VTM1 TM1 0 0
 
-* two settling outputs and 64 recorded ones
-.tran 0.5n 1.4u uic
+* sixteen settling outputs (at ss, -40 C the CMFB takes ~300 ns to bring the
+* output common mode from its power-up value) and 64 recorded ones
+.tran 0.5n 1.67u uic
 
 .control
 run

@@ -13,8 +13,8 @@ set vddd [expr {$env(SIGNOFF_VDDD)}]
 set names {vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7}
 set data [fas_measure::read_wrdata [file join $env(SIGNOFF_DIR) conv.txt] $names]
 
-# The first two outputs after reset are skipped: the bias and CMFB settle there.
-set record [fas_measure::sample_record $data $vddd 64 2]
+# The first sixteen outputs after reset are skipped: the bias and the CMFB settle there.
+set record [fas_measure::sample_record $data $vddd 64 16]
 fas_measure::check_record $data $vddd $record
 
 # ---- spectrum ------------------------------------------------------------------

@@ -11,7 +11,7 @@ package require Tcl 8.6
 package provide fas_measure 1.0
 
 namespace eval fas_measure {
-    namespace export read_wrdata crossings value_at sample_record check_record \
+    namespace export read_wrdata crossings value_at sample_record pulses_before check_record \
         dft bin_power sndr_db sfdr_db complex_gain spur_dbc ab_spur_prediction \
         prediction_error settling_time phase_margin noise_density
 
@@ -277,6 +277,20 @@ proc fas_measure::high_windows {times values level} {
         if {$end eq ""} break
         list $start $end
     }
+}
+
+# Number of vld pulses that rise before time: the skip that starts a record there.
+proc fas_measure::pulses_before {data vddd time} {
+    foreach name {time vld} {
+        if {![dict exists $data $name]} {error "pulses_before: no vector $name"}
+    }
+    require_numbers pulses_before [list $vddd $time]
+    set count 0
+    foreach pulse [high_windows [dict get $data time] [dict get $data vld] [expr {$vddd / 2.0}]] {
+        if {[lindex $pulse 0] >= $time} break
+        incr count
+    }
+    return $count
 }
 
 # A time in seconds as text in nanoseconds, for messages.

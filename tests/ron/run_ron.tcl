@@ -18,7 +18,9 @@ set devices {
     left_hold     fas_core XMHP0 {0.15 0.35}      450
     transfer_sum  fas_core XMTP0 {0.15}           450
     sum_reset     fas_core XMRP  {0.15}           450
+    cmfb_plain    fas_cmfb XS2P  {0.45 0.55}      17000
 }
+# cmfb_plain: ten time constants on a 30 fF refresh capacitor in the 5 ns reset phase
 # every fas_bsw instance of these cells, one case per set of sizes
 set bootstrapped_cells {fas_cmfb fas_top}
 set bootstrapped_nodes {0.45 0.7}

@@ -44,6 +44,23 @@ test sample-1.5 {a vld pulse without a rising CLK edge is refused} -body {
     sample_record [record {{vld_glitch 2}}] 1.2 10
 } -returnCodes error -result {record refused: vld pulse at 154.000 ns holds 0 rising CLK edges}
 
+test sample-1.6 {pulses before a time: the skip that starts a record there} -body {
+    list [pulses_before $good 1.2 0] [pulses_before $good 1.2 125e-9] \
+        [pulses_before $good 1.2 135e-9] [pulses_before $good 1.2 1]
+} -result {0 3 4 10}
+
+test sample-1.7 {the record that pulses_before starts begins at the first pulse after the time} -body {
+    dict get [sample_record $good 1.2 2 [pulses_before $good 1.2 145e-9]] times
+} -match within -result {150e-9 170e-9 1e-15}
+
+test sample-2.5 {pulses before a garbled time} -body {
+    pulses_before $good 1.2 soon
+} -returnCodes error -match glob -result {pulses_before: *}
+
+test sample-2.6 {pulses before, without vld} -body {
+    pulses_before [dict remove $good vld] 1.2 1e-7
+} -returnCodes error -result {pulses_before: no vector vld}
+
 test sample-2.1 {fewer vld pulses than samples asked for} -body {
     sample_record $good 1.2 8 3
 } -returnCodes error -result {sample_record: 7 vld pulses after skipping 3, 8 needed}

@@ -1,0 +1,108 @@
+=====================================
+falsealias_sampler: design review
+=====================================
+
+1. Findings and their coverage
+==============================
+
+The plan was reviewed before design by reviewers who had only the specification and the plan,
+and a second time later (cases R1 to R3). Each row gives the failing case as found, its
+severity, the fix, and the test or run that covers it. A run named here is in the README's
+table of results or in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - F1
+     - BP = TRK and not (SMP and CLKI) reopens the bottom-plate switch when CLKI falls before
+       TRK does, so each tap is sampled again at a standard-cell edge (10 to 30 ps of skew).
+     - critical
+     - fas_udrv holds a sampling latch: its set node is precharged while TRK is low and pulled
+       down only by the rising CLKI edge inside SMP. BP and IN rise 0.5 ns late. CLKD is taken
+       from the CLKI net, so the sequencer's edges follow CLKI's fall at the drivers.
+     - ``tests/udrv`` (TRK and SMP late by 0 to 1 ns, both orders, tt and ss); every
+       whole-circuit record is refused unless each BP falls once a frame (conv post script).
+   * - F2
+     - Switches on nodes at 0.45 to 0.7 V do not conduct at ss, -40 C, 1.08 V; the Cf reset
+       leaves 80 % of the last output.
+     - critical
+     - fas_bsw for the OUTP-OUTN short and the CMFB's output-side switches; the reset no longer
+       touches VCMO. The CMFB's switches on VCMO, VBREF and VCTRL are long-channel NMOS, because
+       a bootstrapped switch's charge draw offset the common mode; they miss their budget at ss
+       (listed in ``signoff/pending``).
+     - ``tests/ron`` (every switch type at ss, -40 C and 125 C); the ss rows of conv.
+   * - F3
+     - A fixed 10 uA mirror leaves gm 21 % low at 125 C; settling takes 8.3 to 9.4 ns.
+     - major
+     - Input devices at 0.26 mA each; gm 3.2 mS at ss, 125 C.
+     - ota_settling and ota_phase_margin at -40 and 125 C at every corner.
+   * - F4
+     - With Cf switched out in reset the OTA is open-loop and rails; with OUT tied to VCMO the
+       OTA's common-mode error loads VCMO.
+     - major
+     - Cf stays wired; reset holds SUMP and SUMN at VCMI and shorts OUTP to OUTN.
+     - ota_tran starts from the reset state. The mismatch run of ota_tran is pending.
+   * - F5
+     - vld flags a set whose life crossed a reset release or a mode change.
+     - major
+     - Per-set mode tag and armed bit; synchronous reset release; TM accepted when two
+       synchronised samples agree.
+     - logic_bench (every mode change at every frame position), logic_reset; the record check
+       of every whole-circuit bench; abtest changes mode mid-run.
+   * - F6
+     - The CI time was under-counted.
+     - major
+     - Measured on the first circuit: 11 to 13 CPU-minutes a record, not 2. The three-record
+       benches alias and abtest run by make targets until a record is cheaper.
+     - The README's CPU section; the CI wall time printed by ``.ci/run``.
+   * - F7
+     - Each rejection allowance alone spent the whole margin.
+     - minor
+     - Joint allowances of 0.7 % and 4.5 ps (31 dB), 0.35 % and 2 ps (33 dB).
+     - rejection_250, rejection_300 (``make alias``); the model's tap printout is pending.
+   * - F8
+     - vld ended on the edge at which the reset starts.
+     - minor
+     - The next stage takes the output at the rising CLK edge inside vld.
+     - conv, alias and abtest take their samples at that edge.
+   * - F9
+     - The OTA input stack had 10 to 40 mV to spare at ss, -40 C.
+     - minor
+     - VCMI 0.15 V; the input pair's n-well at its source.
+     - ota_tran and ota_ac print every device's saturation margin.
+   * - F10
+     - A 25 % Ron-flatness target could not be met.
+     - minor
+     - Target dropped; linearity is judged by the SFDR row.
+     - sfdr at every corner.
+   * - R1
+     - smp_k reaches a driver 0.15 ns after CLK while CLKI falls there 0.30 ns after CLK (ff),
+       so the latch sets early; no check holds the routed sequencer to that window.
+     - major
+     - CLKD is derived from the CLKI net after its driver, so every smp_k edge follows CLKI's
+       fall by at least two inverters plus the flop. The flow's clock-gating constraint on
+       smp_k against CLKI (early and late, fas_clkin's delays at ff and ss) is part of the
+       flow, which is not built yet.
+     - ``tests/udrv`` (late SMP); the flow's slack rows when it exists (pending).
+   * - R2
+     - The tester procedure removes only 20 ns between the A and B records, right only when B's
+       record starts a whole number of 1.28 us periods later.
+     - major
+     - The tester counts the CLK cycles N between the first outputs of the two records and
+       turns GB back by the low IF's advance over N x 5 ns; abtest does the same from its
+       record's sample times.
+     - abtest (``make abtest``); the measurement library's tests of the offset.
+   * - R3
+     - A next stage that connects when vld rises has 2.5 ns to settle; the benches kept the
+       0.3 pF connected throughout.
+     - major
+     - The next stage disconnects at the sampling edge and reconnects when that CLK phase
+       ends, at the start of the reset, so it loads the output for the whole transfer. The
+       benches switch the load that way (``benches/next_stage.sp``).
+     - conv, alias and abtest.
