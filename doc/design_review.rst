@@ -34,8 +34,9 @@ table of results or in ``signoff/pending``.
      - critical
      - fas_bsw for the OUTP-OUTN short and the CMFB's output-side switches; the reset no longer
        touches VCMO. The CMFB's switches on VCMO, VBREF and VCTRL are long-channel NMOS, because
-       a bootstrapped switch's charge draw offset the common mode; they miss their budget at ss
-       (listed in ``signoff/pending``).
+       a bootstrapped switch's charge draw offset the common mode. They miss their budget at ss
+       (53 to 234 kohm against 17 kohm at -40 C, listed in ``signoff/pending``), which slows the
+       CMFB's start-up there; the benches skip 400 ns of start-up.
      - ``tests/ron`` (every switch type at ss, -40 C and 125 C); the ss rows of conv.
    * - F3
      - A fixed 10 uA mirror leaves gm 21 % low at 125 C; settling takes 8.3 to 9.4 ns.
@@ -58,8 +59,8 @@ table of results or in ``signoff/pending``.
    * - F6
      - The CI time was under-counted.
      - major
-     - Measured on the first circuit: 11 to 13 CPU-minutes a record, not 2. The three-record
-       benches alias and abtest run by make targets until a record is cheaper.
+     - Measured on the first circuit: about 14 CPU-minutes a record of 1.67 us, not 2. The
+       three-record benches alias and abtest run by make targets until a record is cheaper.
      - The README's CPU section; the CI wall time printed by ``.ci/run``.
    * - F7
      - Each rejection allowance alone spent the whole margin.

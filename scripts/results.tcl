@@ -40,5 +40,5 @@ foreach line $lines name $names {
     }
     lassign $cells - about limit worst unit where least greatest status
     set figure [expr {$worst eq "" ? "-" : "$worst $unit"}]
-    puts "| $name | $limit $unit | $figure | [expr {$where eq "" ? "-" : $where}] | $status |"
+    puts "| $name | [string trim "$limit $unit"] | $figure | [expr {$where eq "" ? "-" : $where}] | $status |"
 }

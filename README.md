@@ -77,7 +77,49 @@ N x 5 ns, and predicts the A/B spur at 24.21875 MHz as |GA - GB| / |GA + GB|.
 
 ## 3. Results
 
-RESULTS_TABLE
+The table gives each row of the specification with its worst figure over the corners that the
+row names, from `signoff run signoff/sampler.toml` on commit b873a62 (2026-12-20), every figure
+from the schematic with estimated wire loads; it is printed by `tclsh scripts/results.tcl` from
+that run. Rows marked not measured stand in `signoff/pending` with their reasons; alias and
+abtest run outside CI (section 3.1), and their recorded figures are in `runs/`.
+
+| row | limit | worst | corner | status |
+|---|---|---|---|---|
+| main_typical | at least 40 dB | 65.66 dB | tt | met on the schematic |
+| main_corners | at least 40 dB | 56.497 dB | ss | met on the schematic |
+| rejection_250 | at least 30 dB | - | - | not measured |
+| rejection_300 | at least 30 dB | - | - | not measured |
+| sfdr | at least 50 dB | 57.313 dB | ss | met on the schematic |
+| ota_settling | at most 8 ns | 6.3719 ns | ss temp=125 | met on the schematic |
+| ota_phase_margin | at least 60 deg | 84.458 deg | ff temp=-40 | met on the schematic |
+| cm_phase_margin | at least 60 deg | 113.76 deg | ss temp=-40 | met on the schematic |
+| noise | at most 60 nV/rtHz | 57.664 nV/rtHz | tt | met on the schematic |
+| power | at most 3.2 mW | - | - | not measured |
+| ab_prediction | at most 3 dB | - | - | not measured |
+| model_agreement | at most 0.2 dB | - | - | not measured |
+| logic_bench | at most 0 | 0 | tt | met |
+| logic_reset | at most 0 | 0 | tt | met |
+| logic_route | at most 0 | - | - | not measured |
+| logic_setup_slack | at least 0 ns | - | - | not measured |
+| logic_hold_slack | at least 0 ns | - | - | not measured |
+| rejection_250_stretch | at least 33 dB | - | - | not measured (stretch) |
+| rejection_300_stretch | at least 33 dB | - | - | not measured (stretch) |
+| ab_spur_model | at least 60 dB | - | - | not measured (stretch) |
+
+At typical the whole circuit converts with 65.7 dB SNDR, 65.9 dB SFDR and -0.18 dB passband
+gain; at ss, -40 C, 1.08 V with 56.5 dB and 57.3 dB; at ff, 125 C, 1.32 V with 59.9 dB and
+60.0 dB (conv, the same run).
+
+### 3.1 Simulation cost
+
+One whole-circuit record (power-up, 16 settling outputs and 64 recorded ones, 1.67 us) takes
+about 14 CPU-minutes of ngspice on the schematic (conv at tt: 56,000 time points, 210,000
+Newton iterations). Nearly all of it is device evaluation: each iteration evaluates about 360
+PSP transistors at roughly 9 us each, and the clock and driver edges need about 33 time points
+per ns. The whole-circuit benches already start from power-up without an operating point, save
+only the nodes they measure, and keep XSPICE from tightening the time step (`set xtrtol=7`).
+Because of this cost, the three-record benches alias and abtest are not in the CI
+configuration; `make alias` and `make abtest` run them and record their output in `runs/`.
 
 ## 4. Commands
 

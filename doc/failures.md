@@ -9,7 +9,7 @@ The first conv run took 13 minutes for one 1.4 us record. An operating point wit
 sequencer's latches took minutes of gmin stepping, and the XSPICE devices made ngspice cut
 trtol from 7 to 1 for the whole circuit, which tripled the time points. Fix: every whole-circuit
 deck powers up from 0 V with `uic` (the supplies ramp in 5 ns and RST_N is low), and
-`set xtrtol=7` restores the ordinary truncation tolerance. A record still costs 11 to 13
+`set xtrtol=7` restores the ordinary truncation tolerance. A record still costs about 14
 CPU-minutes (see the README's CPU section), so alias and abtest run outside CI.
 
 ## 2. Sample noise from trapezoidal integration
@@ -37,7 +37,15 @@ RC went from 9.8 to 8.3 kohm; BP now rises 0.70 ns after TRK at ss and 0.47 ns a
 The first output short (1.5 kohm) left 2 % of the previous output on Cf at the end of the
 5 ns reset. Fix: fas_bsw at w = 8 um, 140 to 180 ohm at ss.
 
-## 6. Control level off its replica by 57 mV
+## 6. SFDR 49.7 dB at ss, -40 C
+
+conv at ss gave 44.8 dB SNDR and 49.7 dB SFDR, with a smooth residue in bins 2 to 11. The record
+began at the third output, while the output common mode was still settling from power-up: the
+CMFB starts from VCTRL = 0 V, and at ss, -40 C its plain switches (tens of kohm) take about
+300 ns. Fix: the whole-circuit benches skip sixteen outputs (400 ns) before their records. conv
+then gave 56.5 dB SNDR and 57.3 dB SFDR at ss.
+
+## 7. Control level off its replica by 57 mV
 
 The CMFB balanced with VCTRL 57 mV below VBREF at typical, which would have put the output
 common mode 57 mV below VCMO. The bias diodes had other finger widths than the OTA devices
@@ -46,20 +54,20 @@ Fix: every mirror uses the finger of the device it biases, and VBREF comes from 
 replica of the OTA (tail, input device at VCMI, source, both cascodes, fixed and controlled
 sinks) at the OTA's own current densities and drain voltages. The offset is now 1 to 4 mV.
 
-## 7. PMOS sources in the linear region
+## 8. PMOS sources in the linear region
 
 At typical the sources had Vds - Vdsat = -50 mV. The cascode bias diode had no body effect,
 while the cascodes sit with their sources 0.25 V below their n-well, and the sources ran at a
 high current density. Fix: the diode sits below its resistor with its n-well at VDDA, and the
 sources are wider.
 
-## 8. PMOS cascode out of saturation at ss, -40 C, 1.08 V
+## 9. PMOS cascode out of saturation at ss, -40 C, 1.08 V
 
 At full-scale output the PMOS cascode on the high side had -10 mV of margin. A fixed 0.27 V
 across the sources leaves 0.16 V to the cascode at the low supply. Fix: the drop across the
 sources comes from a VDDA divider (0.24 V at 1.08 V, 0.28 V at 1.32 V).
 
-## 9. Open-loop gain below 60 dB (open)
+## 10. Open-loop gain below 60 dB (open)
 
 The first cut (input pair l = 0.13 um, sinks 0.5 um, cascodes 0.2 um) had 40 dB. The kit's
 thin-oxide NMOS has an intrinsic gain of only 15 to 30 even at l = 1 to 2 um, and the fold
@@ -69,13 +77,13 @@ cascodes would set the fold node at a long-channel Vgs, 0.25 to 0.42 V over the 
 the output swing cannot spare at ss, -40 C. Not fixed: 60 dB needs a gain-boosted NMOS cascode
 with a level-shifted booster, or another topology.
 
-## 10. Noise over 60 nV/rtHz
+## 11. Noise over 60 nV/rtHz
 
 With the source current equal to the input current the noise bench gave 62 to 63.5 nV/rtHz.
 The sinks and sources gave 55 % of the OTA's noise power. Fix: the sources carry two thirds of
 the input current and the sinks run at twice the current density. Typical is now 59.7 nV/rtHz.
 
-## 11. CMFB output common mode 130 to 280 mV above VCMO
+## 12. CMFB output common mode 130 to 280 mV above VCMO
 
 Over 30 periods the output common mode settled far above VCMO. Two causes in the bootstrapped
 switch. At turn-off the bottom plate was grounded while XMIN still conducted, which pulled
@@ -88,19 +96,19 @@ NMOS at l = 0.5 um, whose low threshold conducts there with the gate at VDDD (at
 0.55 V, ss, -40 C); only the output side stays bootstrapped. The output common mode now
 settles 3 to 6 mV above VCMO at every corner, and VCMO moves by under 2 mV.
 
-## 12. Operating point lost at ss, -40 C
+## 13. Operating point lost at ss, -40 C
 
 In ota_ac, gmin and source stepping failed at ss, -40 C. The refresh capacitors, the idle units
 and the bootstrap nodes of a switch that is on have no DC solution. Fix: the benches hold every
 bootstrapped switch off at DC and give it a rising edge in the transient, tie the charge-only
 nodes with rshunt = 1e12, and hold the SUM nodes and VCTRL with chokes in the AC benches.
 
-## 13. Worst saturation margin picked wrongly
+## 14. Worst saturation margin picked wrongly
 
 margin_min_mv read 90 mV while one device had -10 mV: ngspice's `compose ... values` dropped
 the negative entry. Fix: the benches take the minimum by explicit comparisons.
 
-## 14. OTA noise dominated by a bench artefact at ff, 125 C
+## 15. OTA noise dominated by a bench artefact at ff, 125 C
 
 Integrating the .noise output from 1 kHz gave 176 nV/rtHz at ff, 125 C. Below the resonance of
 the bias chokes with the SUM capacitance (~3 kHz) the loop opens and the noise rises, and the
