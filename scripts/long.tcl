@@ -19,8 +19,9 @@ if {$corners ne ""} {lappend command --corner $corners}
 if {$samples ne ""} {lappend command --samples $samples}
 
 set started [clock seconds]
-set status [catch {exec {*}$command 2>@1} output]
 set commit [string trim [exec git rev-parse --short HEAD]]
+if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {append commit " with uncommitted changes"}
+set status [catch {exec {*}$command 2>@1} output]
 
 file mkdir runs
 set name [join [concat $bench [lsort [list {*}[split $corners ,]]] [expr {$samples eq "" ? "" : "s$samples"}]] _]
