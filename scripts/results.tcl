@@ -2,7 +2,8 @@
 # results.tcl : README results table from the last sign-off run
 # ==========================================================================
 # Reads signoff's build/signoff/sampler/spec/table.md, whose rows follow the
-# locked limits file, and prints it as a Markdown table under the rows' names.
+# locked limits file, and prints it as a Markdown table under the rows' names;
+# a row not measured or missed is marked pending.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -40,5 +41,9 @@ foreach line $lines name $names {
     }
     lassign $cells - about limit worst unit where least greatest status
     set figure [expr {$worst eq "" ? "-" : "$worst $unit"}]
+    if {([string match "not measured*" $status] || [string match "missed*" $status])
+            && ![string match "*(stretch)" $status]} {
+        set status "pending: $status"
+    }
     puts "| $name | [string trim "$limit $unit"] | $figure | [expr {$where eq "" ? "-" : $where}] | $status |"
 }

@@ -45,7 +45,58 @@ of the transfer, because a floating left plate was kicked below ground when IN f
 failure 3 in `doc/failures.md`). fas_phgen has no CLKI port, since every phase edge comes from
 the sequencer's falling-edge registers.
 
-## 2. Operation and interfaces
+## 2. Results
+
+The table gives each row of the specification with its worst figure over the corners that the
+row names, from `signoff run signoff/sampler.toml` on commit b873a62 (2026-12-20), every figure
+from the schematic with estimated wire loads; it is printed by `tclsh scripts/results.tcl` from
+that run. Rows marked pending stand in `signoff/pending` with their reasons; alias and
+abtest run outside CI (section 2.1), and their recorded figures are in `runs/`.
+
+| row | limit | worst | corner | status |
+|---|---|---|---|---|
+| main_typical | at least 40 dB | 65.66 dB | tt | met on the schematic |
+| main_corners | at least 40 dB | 56.497 dB | ss | met on the schematic |
+| rejection_250 | at least 30 dB | - | - | pending: not measured |
+| rejection_300 | at least 30 dB | - | - | pending: not measured |
+| sfdr | at least 50 dB | 57.313 dB | ss | met on the schematic |
+| ota_settling | at most 8 ns | 6.3719 ns | ss temp=125 | met on the schematic |
+| ota_phase_margin | at least 60 deg | 84.458 deg | ff temp=-40 | met on the schematic |
+| cm_phase_margin | at least 60 deg | 113.76 deg | ss temp=-40 | met on the schematic |
+| noise | at most 60 nV/rtHz | 57.664 nV/rtHz | tt | met on the schematic |
+| power | at most 3.2 mW | - | - | pending: not measured |
+| ab_prediction | at most 3 dB | - | - | pending: not measured |
+| model_agreement | at most 0.2 dB | - | - | pending: not measured |
+| logic_bench | at most 0 | 0 | tt | met |
+| logic_reset | at most 0 | 0 | tt | met |
+| logic_route | at most 0 | - | - | pending: not measured |
+| logic_setup_slack | at least 0 ns | - | - | pending: not measured |
+| logic_hold_slack | at least 0 ns | - | - | pending: not measured |
+| rejection_250_stretch | at least 33 dB | - | - | not measured (stretch) |
+| rejection_300_stretch | at least 33 dB | - | - | not measured (stretch) |
+| ab_spur_model | at least 60 dB | - | - | not measured (stretch) |
+
+At typical the whole circuit converts with 65.7 dB SNDR, 65.9 dB SFDR and -0.18 dB passband
+gain; at ss, -40 C, 1.08 V with 56.5 dB and 57.3 dB; at ff, 125 C, 1.32 V with 59.9 dB and
+60.0 dB (conv, the same run). The nominal circuit at tt, outside CI, rejects the folding tones
+by 35.10 dB at 250.78125 MHz and 38.30 dB at 300.78125 MHz (alias), and its A/B spur is -94.0
+dBc measured against -99.5 dBc predicted from the test modes (abtest); both from the schematic,
+recorded in `runs/`. Neither has run at the other corners or with mismatch yet.
+
+### 2.1 Simulation cost
+
+One whole-circuit record (power-up, 16 settling outputs and 64 recorded ones, 1.67 us) takes
+about 14 CPU-minutes of ngspice on the schematic (conv at tt: 56,000 time points, 210,000
+Newton iterations). Nearly all of it is device evaluation: each iteration evaluates about 360
+PSP transistors at roughly 9 us each, and the clock and driver edges need about 33 time points
+per ns. The whole-circuit benches already start from power-up without an operating point, save
+only the nodes they measure, and keep XSPICE from tightening the time step (`set xtrtol=7`).
+Because of this cost, the three-record benches alias and abtest are not in the CI
+configuration; `make alias` and `make abtest` run them and record their output in `runs/`.
+With conv at three corners, the OTA benches, the sequencer's benches and the own tests, `.ci/run`
+took 1,413 s of wall time on a clean clone on 8 cores.
+
+## 3. Operation and interfaces
 
 One frame is eight CLK periods (40 ns, t = 0 at the rising edge where unit 0 samples). Unit k
 tracks for 1.5 periods and samples at the rising CLKI edge at k x 5 ns; set A (units 0 to 3)
@@ -74,55 +125,6 @@ Test mode: with the IF tone applied, the tester records 32 outputs of set A alon
 B alone, counting the CLK cycles N from the first output of A's record to the first of B's, takes
 each set's complex gain GA and GB from bin 1, turns GB back by the low IF's advance over
 N x 5 ns, and predicts the A/B spur at 24.21875 MHz as |GA - GB| / |GA + GB|.
-
-## 3. Results
-
-The table gives each row of the specification with its worst figure over the corners that the
-row names, from `signoff run signoff/sampler.toml` on commit b873a62 (2026-12-20), every figure
-from the schematic with estimated wire loads; it is printed by `tclsh scripts/results.tcl` from
-that run. Rows marked not measured stand in `signoff/pending` with their reasons; alias and
-abtest run outside CI (section 3.1), and their recorded figures are in `runs/`.
-
-| row | limit | worst | corner | status |
-|---|---|---|---|---|
-| main_typical | at least 40 dB | 65.66 dB | tt | met on the schematic |
-| main_corners | at least 40 dB | 56.497 dB | ss | met on the schematic |
-| rejection_250 | at least 30 dB | - | - | not measured |
-| rejection_300 | at least 30 dB | - | - | not measured |
-| sfdr | at least 50 dB | 57.313 dB | ss | met on the schematic |
-| ota_settling | at most 8 ns | 6.3719 ns | ss temp=125 | met on the schematic |
-| ota_phase_margin | at least 60 deg | 84.458 deg | ff temp=-40 | met on the schematic |
-| cm_phase_margin | at least 60 deg | 113.76 deg | ss temp=-40 | met on the schematic |
-| noise | at most 60 nV/rtHz | 57.664 nV/rtHz | tt | met on the schematic |
-| power | at most 3.2 mW | - | - | not measured |
-| ab_prediction | at most 3 dB | - | - | not measured |
-| model_agreement | at most 0.2 dB | - | - | not measured |
-| logic_bench | at most 0 | 0 | tt | met |
-| logic_reset | at most 0 | 0 | tt | met |
-| logic_route | at most 0 | - | - | not measured |
-| logic_setup_slack | at least 0 ns | - | - | not measured |
-| logic_hold_slack | at least 0 ns | - | - | not measured |
-| rejection_250_stretch | at least 33 dB | - | - | not measured (stretch) |
-| rejection_300_stretch | at least 33 dB | - | - | not measured (stretch) |
-| ab_spur_model | at least 60 dB | - | - | not measured (stretch) |
-
-At typical the whole circuit converts with 65.7 dB SNDR, 65.9 dB SFDR and -0.18 dB passband
-gain; at ss, -40 C, 1.08 V with 56.5 dB and 57.3 dB; at ff, 125 C, 1.32 V with 59.9 dB and
-60.0 dB (conv, the same run). The nominal circuit at tt, outside CI, rejects the folding tones
-by 35.10 dB at 250.78125 MHz and 38.30 dB at 300.78125 MHz (alias), and its A/B spur is -94.0
-dBc measured against -99.5 dBc predicted from the test modes (abtest); both from the schematic,
-recorded in `runs/`. Neither has run at the other corners or with mismatch yet.
-
-### 3.1 Simulation cost
-
-One whole-circuit record (power-up, 16 settling outputs and 64 recorded ones, 1.67 us) takes
-about 14 CPU-minutes of ngspice on the schematic (conv at tt: 56,000 time points, 210,000
-Newton iterations). Nearly all of it is device evaluation: each iteration evaluates about 360
-PSP transistors at roughly 9 us each, and the clock and driver edges need about 33 time points
-per ns. The whole-circuit benches already start from power-up without an operating point, save
-only the nodes they measure, and keep XSPICE from tightening the time step (`set xtrtol=7`).
-Because of this cost, the three-record benches alias and abtest are not in the CI
-configuration; `make alias` and `make abtest` run them and record their output in `runs/`.
 
 ## 4. Commands
 
