@@ -80,8 +80,10 @@ At typical the whole circuit converts with 65.7 dB SNDR, 65.9 dB SFDR and -0.18 
 gain; at ss, -40 C, 1.08 V with 56.5 dB and 57.3 dB; at ff, 125 C, 1.32 V with 59.9 dB and
 60.0 dB (conv, the same run). The nominal circuit at tt, outside CI, rejects the folding tones
 by 35.10 dB at 250.78125 MHz and 38.30 dB at 300.78125 MHz (alias), and its A/B spur is -94.0
-dBc measured against -99.5 dBc predicted from the test modes (abtest); both from the schematic,
-recorded in `runs/`. Neither has run at the other corners or with mismatch yet.
+dBc measured against -99.5 dBc predicted from the test modes (abtest). With the row's eight
+mismatch seeds at tt, abtest measured A/B spurs of -79.2 to -60.8 dBc and predicted each within
+2.07 dB (ab_prediction met, outside CI). All from the schematic, recorded in `runs/`; alias has
+not run at the other corners or with mismatch yet.
 
 ### 2.1 Simulation cost
 
