@@ -29,6 +29,10 @@ rusage totiter tranpoints cputime
 set wr_singlescale
 set wr_vecnames
 let vout = v(outp) - v(outn)
+let vheld = v(xnext.loadp) - v(xnext.loadn)
+let conn = v(xnext.conn)
+let hold = v(xnext.hold)
+let rstn = v(rst_n)
 let clk = v(clk)
 let vld = v(vld)
 let xa = v(xdut.xa)
@@ -41,6 +45,6 @@ let bp4 = v(xdut.bp4)
 let bp5 = v(xdut.bp5)
 let bp6 = v(xdut.bp6)
 let bp7 = v(xdut.bp7)
-wrdata alias.txt vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7
+wrdata alias.txt vout vheld conn hold rstn clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7
 .endc
 .end
