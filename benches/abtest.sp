@@ -2,7 +2,8 @@
 * ==========================================================================
 * abtest.sp : A/B spur, measured and predicted from the test modes
 * ==========================================================================
-* A 64-sample normal record, then TM = 01 and 32 outputs of set A alone, then
+* A 64-sample normal record from 200 ns after the reset release, then TM = 01
+* and 32 outputs of set A alone, then
 * TM = 10 and 32 outputs of set B alone, as the tester takes them. Each mode
 * change lands between vld pulses; the sequencer withholds vld for every set
 * whose life it crosses.
@@ -15,12 +16,12 @@
 VSP SINP 0 sin(0.25 {ain} {fin} 0 0 0)
 VSN SINN 0 sin(0.25 {-ain} {fin} 0 0 0)
 
-* ---- modes: 00 until 1665 ns, 01 until 2985 ns, then 10 ----------------------------------
-VTM0 TM0 0 pwl(0 0 1665n 0 1665.05n {vddd} 2985n {vddd} 2985.05n 0)
-VTM1 TM1 0 pwl(0 0 2985n 0 2985.05n {vddd})
+* ---- modes: 00 until 1485 ns, 01 until 2805 ns, then 10 ----------------------------------
+VTM0 TM0 0 pwl(0 0 1485n 0 1485.05n {vddd} 2805n {vddd} 2805.05n 0)
+VTM1 TM1 0 pwl(0 0 2805n 0 2805.05n {vddd})
 
 .save v(tm0) v(tm1)
-.tran 0.5n 4.33u uic
+.tran 0.5n 4.15u uic
 
 .control
 run

@@ -2,15 +2,15 @@
 * ==========================================================================
 * alias.sp : passband and folding-tone gains in one run
 * ==========================================================================
-* Three coherent 64-sample records follow each other. The tone changes between
-* the last sample of one record and the first of the next (367.5 ns + 1.28 us
-* x n), where only a unit that samples 2.5 ns later is tracking, so no output
-* mixes two tones.
+* Three coherent 64-sample records follow each other from the first output
+* 200 ns after the reset release (220 ns). The tone changes 2.5 ns before the
+* first tap of each later record (187.5 ns + 1.28 us x n), where only the unit
+* that samples next is tracking, so no output mixes two tones.
 
 .include whole_circuit.sp
 .param vdd=1.2 vddd=1.2 ain=0.1
 .param f1=200.78125meg f2=250.78125meg f3=300.78125meg
-.param change2=1647.5n change3=2927.5n
+.param change2=1467.5n change3=2747.5n
 
 * ---- input: CM 0.25 V, 0.4 Vpp differential, three tones in turn -------------------
 BSP SINP 0 V = 0.25 + ain * (time < change2 ? sin(2*pi*f1*time) : time < change3 ? sin(2*pi*f2*time) : sin(2*pi*f3*time))
@@ -20,8 +20,8 @@ BSN SINN 0 V = 0.25 - ain * (time < change2 ? sin(2*pi*f1*time) : time < change3
 VTM0 TM0 0 0
 VTM1 TM1 0 0
 
-* sixteen settling outputs and three records of 64
-.tran 0.5n 4.23u uic
+* start-up and three records of 64
+.tran 0.5n 4.05u uic
 
 .control
 run
