@@ -25,7 +25,10 @@ VTM1 TM1 0 pwl(0 0 2805n 0 2805.05n {vddd})
 
 .control
 run
-rusage totiter tranpoints cputime
+rusage totiter tranpoints
+* ngspice's own timers read wall time; the CPU time is the process's own
+echo ngspice_cpu_ticks `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf CLK_TCK`
+inventory
 set wr_singlescale
 set wr_vecnames
 let vout = v(outp) - v(outn)
