@@ -12,6 +12,7 @@ package provide fas_measure 1.0
 
 namespace eval fas_measure {
     namespace export read_wrdata crossings value_at sample_record pulses_before check_record \
+        release_time startup_time settled_start mean_over run_cost \
         dft bin_power sndr_db sfdr_db complex_gain spur_dbc ab_spur_prediction \
         prediction_error settling_time phase_margin noise_density
 
@@ -33,6 +34,19 @@ namespace eval fas_measure {
     # text in no wrdata number: a character but digits, signs, points and e, or
     # numbers run together that scan would split (a sign or second point in a token)
     variable garbled {[^-+.0-9eE \t\r\n]|[0-9.][-+]|\.[0-9]*\.|[eE][-+]?[0-9]*[.eE]}
+
+    # next stage: CONN and HOLD are 0 to 1 V switch controls, on above 0.5 V
+    variable switch_level 0.5
+    variable connect_tolerance 100e-12
+    variable break_before_make 50e-12
+
+    # start-up: outputs every 20 ns, compared one low-IF period (64 outputs) apart
+    variable output_period 20e-9
+    variable startup_tolerance 0.4e-3
+    variable startup_lag 64
+
+    # inventory types that are MOS transistors (PSP103VA is the kit's OSDI model)
+    variable mos_types {^(PSP|BSIM|B3SOI|B4SOI|HiSIM|VDMOS|Mos[0-9]+$)}
 }
 
 # ---- helpers ---------------------------------------------------------------
@@ -131,6 +145,20 @@ proc fas_measure::transpose {flat count} {
     apply [list flat "foreach [list $names] \$flat {$appends}\nlist$results"] $flat
 }
 
+# A list without the elements at the sorted indices rows.
+proc fas_measure::drop_rows {values rows} {
+    set index -1
+    set position 0
+    set next [lindex $rows 0]
+    lmap value $values {
+        if {[incr index] == $next} {
+            set next [lindex $rows [incr position]]
+            continue
+        }
+        set value
+    }
+}
+
 # Read an ngspice wrdata file with a header of names: dict of the scale and the named vectors.
 proc fas_measure::read_wrdata {path names} {
     variable garbled
@@ -175,16 +203,23 @@ proc fas_measure::read_wrdata {path names} {
     }
     set values [transpose $flat [llength $wanted]]
     set scale_name [lindex [dict keys $columns] 0]
-    set scale [lindex $values 0]
+    # ngspice prints 10 digits, so two close steps can print one time: the later row stands
+    set earlier {}
     set previous -Inf
-    set line 1
-    foreach time $scale {
-        incr line
-        if {!($time > $previous)} {
-            error "wrdata: $path: $scale_name not increasing at line $line"
+    set index 0
+    foreach time [lindex $values 0] {
+        if {$time == $previous} {
+            lappend earlier [expr {$index - 1}]
+        } elseif {!($time > $previous)} {
+            error "wrdata: $path: $scale_name decreasing at line [expr {$index + 2}]"
         }
         set previous $time
+        incr index
     }
+    if {[llength $earlier]} {
+        set values [lmap column $values {drop_rows $column $earlier}]
+    }
+    set scale [lindex $values 0]
     set data [dict create $scale_name $scale]
     foreach name $names {
         dict set data $name [lindex $values [lsearch -exact $wanted [dict get $columns $name]]]
@@ -244,6 +279,27 @@ proc fas_measure::value_at {times values time} {
     set next [expr {$index + 1}]
     interpolate [lindex $times $index] [lindex $values $index] \
         [lindex $times $next] [lindex $values $next] $time
+}
+
+# Time average of a waveform from start to end: trapezoids, the ends interpolated.
+proc fas_measure::mean_over {times values start end} {
+    require_waveform mean_over $times $values
+    require_numbers mean_over [list $start $end]
+    if {!($end > $start)} {error "mean_over: window [ns $start] .. [ns $end]"}
+    set first [lsearch -sorted -increasing -real -bisect $times $start]
+    set last [lsearch -sorted -increasing -real -bisect $times $end]
+    set window_times [concat $start [lrange $times $first+1 $last] $end]
+    set window_values [concat [value_at $times $values $start] \
+        [lrange $values $first+1 $last] [value_at $times $values $end]]
+    set area 0.0
+    set previous_time $start
+    set previous_value [lindex $window_values 0]
+    foreach time [lrange $window_times 1 end] value [lrange $window_values 1 end] {
+        set area [expr {$area + ($time - $previous_time) * ($value + $previous_value) / 2.0}]
+        set previous_time $time
+        set previous_value $value
+    }
+    expr {$area / ($end - $start)}
 }
 
 # Elements of a sorted list that lie in the open interval (start, end).
@@ -310,26 +366,40 @@ proc fas_measure::transferring_set {data time level} {
     expr {$a ? "A" : "B"}
 }
 
-# Output samples at the rising CLK edge of each vld pulse: dict samples, times, sets.
+# Held outputs of vld pulses: dict samples, times (CLK edges), sets, read_times.
 proc fas_measure::sample_record {data vddd count {skip 0}} {
-    foreach name {time vout clk vld xa xb} {
-        if {![dict exists $data $name]} {error "sample_record: no vector $name"}
+    # Each sample is the next stage's held value (vheld), read midway between CONN
+    # opening at the rising CLK edge inside the pulse and HOLD resetting the
+    # capacitors. count is a number of pulses or "all" that follow the skipped ones.
+    variable switch_level
+    foreach name {time vheld conn hold clk vld xa xb} {
+        if {![dict exists $data $name]} {error "record refused: no vector $name"}
     }
-    if {![string is integer -strict $count] || $count < 1
-            || ![string is integer -strict $skip] || $skip < 0} {
+    if {!(($count eq "all" || ([string is integer -strict $count] && $count >= 1))
+            && [string is integer -strict $skip] && $skip >= 0)} {
         error "sample_record: count $count, skip $skip"
     }
     set level [expr {$vddd / 2.0}]
     set time [dict get $data time]
     set clock_edges [crossings $time [dict get $data clk] $level rise]
+    set connect [edges $time [dict get $data conn] $switch_level]
+    set reset [edges $time [dict get $data hold] $switch_level]
     set pulses [lrange [high_windows $time [dict get $data vld] $level] $skip end]
-    set pulses [lrange $pulses 0 $count-1]
-    if {[llength $pulses] < $count} {
-        error "sample_record: [llength $pulses] vld pulses after skipping $skip, $count needed"
+    if {$count eq "all"} {
+        if {[llength $pulses] == 0} {
+            error "sample_record: no vld pulses after skipping $skip"
+        }
+    } else {
+        set pulses [lrange $pulses 0 $count-1]
+        if {[llength $pulses] < $count} {
+            error "sample_record: [llength $pulses] vld pulses after skipping $skip,\
+                $count needed"
+        }
     }
     set samples {}
     set times {}
     set sets {}
+    set read_times {}
     foreach pulse $pulses {
         set inside [between $clock_edges {*}$pulse]
         if {[llength $inside] != 1} {
@@ -337,11 +407,41 @@ proc fas_measure::sample_record {data vddd count {skip 0}} {
                 [llength $inside] rising CLK edges"
         }
         set edge [lindex $inside 0]
+        set read [held_time $data $connect $reset $edge [lindex $pulse 1]]
         lappend times $edge
-        lappend samples [value_at $time [dict get $data vout] $edge]
+        lappend read_times $read
+        lappend samples [value_at $time [dict get $data vheld] $read]
         lappend sets [transferring_set $data $edge $level]
     }
-    dict create samples $samples times $times sets $sets
+    dict create samples $samples times $times sets $sets read_times $read_times
+}
+
+# Time to read the held value of the CLK edge at edge: midway from CONN opening to HOLD closing.
+proc fas_measure::held_time {data connect reset edge end} {
+    variable switch_level
+    variable connect_tolerance
+    variable break_before_make
+    set opening [between [dict get $connect fall] \
+        [expr {$edge - $connect_tolerance}] [expr {$edge + $connect_tolerance}]]
+    if {[llength $opening] != 1} {
+        error "record refused: CONN opens [llength $opening] times within\
+            [ns $connect_tolerance] of the CLK edge at [ns $edge]"
+    }
+    set open [lindex $opening 0]
+    if {[value_at [dict get $data time] [dict get $data hold] $open] > $switch_level} {
+        error "record refused: HOLD is closed when CONN opens at [ns $open]"
+    }
+    set closing [between [dict get $reset rise] [expr {$edge - $connect_tolerance}] $end]
+    if {[llength $closing] == 0} {
+        error "record refused: HOLD does not close from CONN opening at [ns $open] to the\
+            end of the vld pulse at [ns $end]"
+    }
+    set close [lindex $closing 0]
+    if {$close - $open < $break_before_make} {
+        error "record refused: HOLD closes [ns [expr {$close - $open}]] after CONN opens at\
+            [ns $open], [ns $break_before_make] needed"
+    }
+    expr {($open + $close) / 2.0}
 }
 
 # ---- record checks (design review F1 and F5) -------------------------------
@@ -444,6 +544,101 @@ proc fas_measure::check_tracking {data level unit_edges record} {
             }
         }
     }
+}
+
+# ---- start-up ----------------------------------------------------------------
+
+# Reset release: the one rising crossing of rstn through vddd/2.
+proc fas_measure::release_time {data vddd} {
+    foreach name {time rstn} {
+        if {![dict exists $data $name]} {error "record refused: no vector $name"}
+    }
+    require_numbers release_time [list $vddd]
+    set found [edges [dict get $data time] [dict get $data rstn] [expr {$vddd / 2.0}]]
+    set rises [dict get $found rise]
+    if {[llength $rises] != 1} {
+        error "record refused: RST_N rises [llength $rises] times, once expected"
+    }
+    set release [lindex $rises 0]
+    if {[llength [between [dict get $found fall] $release Inf]]} {
+        error "record refused: RST_N falls again after its release at [ns $release]"
+    }
+    return $release
+}
+
+# Start-up from release to the first output from which every output lies within tolerance
+# of the output lag outputs later: dict startup, first, bound, miss, deviation.
+proc fas_measure::startup_time {times samples release {tolerance ""} {lag ""}} {
+    # first indexes the first settled output, miss the last one outside the tolerance
+    # (-1 if none) with its deviation. Outputs from the last lag on have no partner,
+    # so where the last comparable one still misses, the settled output cannot lie
+    # before the first of them: bound is then 1 and startup a lower bound from it.
+    variable output_period
+    variable fall_tolerance
+    variable startup_tolerance
+    variable startup_lag
+    if {$tolerance eq ""} {set tolerance $startup_tolerance}
+    if {$lag eq ""} {set lag $startup_lag}
+    require_numbers startup_time $times
+    require_numbers startup_time $samples
+    require_numbers startup_time [list $release $tolerance]
+    if {![string is integer -strict $lag] || $lag < 1 || !($tolerance > 0)} {
+        error "startup_time: lag $lag, tolerance $tolerance"
+    }
+    set count [llength $times]
+    if {[llength $samples] != $count} {
+        error "startup_time: [llength $times] times and [llength $samples] samples"
+    }
+    if {$count < $lag + 1} {
+        error "startup_time: $count outputs, at least [expr {$lag + 1}] needed"
+    }
+    if {!([lindex $times 0] > $release)} {
+        error "startup_time: first output at [ns [lindex $times 0]], not after the release at\
+            [ns $release]"
+    }
+
+    # partners one low-IF period apart
+    set span [expr {$lag * $output_period}]
+    set miss -1
+    set deviation 0.0
+    for {set index 0} {$index + $lag < $count} {incr index} {
+        set later [expr {$index + $lag}]
+        set apart [expr {[lindex $times $later] - [lindex $times $index]}]
+        if {abs($apart - $span) > $fall_tolerance} {
+            error "record refused: outputs $index and $later are [ns $apart] apart,\
+                [ns $span] expected"
+        }
+        set difference [expr {abs([lindex $samples $later] - [lindex $samples $index])}]
+        if {$difference > $tolerance} {
+            set miss $index
+            set deviation $difference
+        }
+    }
+    set first [expr {$miss + 1}]
+    dict create startup [expr {[lindex $times $first] - $release}] first $first \
+        bound [expr {$first == $count - $lag}] miss $miss deviation $deviation
+}
+
+# Index of the first output that a start-up within limit leaves settled: the last at or before release + limit.
+proc fas_measure::settled_start {times release limit} {
+    # Outputs lie on a grid, so a start-up that meets the limit points at this
+    # output or an earlier one; the first output after release + limit would
+    # waste one and move every later record.
+    require_numbers settled_start $times
+    require_numbers settled_start [list $release $limit]
+    # 1 fs keeps an output exactly at the limit from rounding out
+    set latest [expr {$release + $limit + 1e-15}]
+    set found -1
+    set index 0
+    foreach time $times {
+        if {$time > $latest} break
+        set found $index
+        incr index
+    }
+    if {$found < 0} {
+        error "settled_start: no output from the release at [ns $release] to [ns $limit] after it"
+    }
+    return $found
 }
 
 # ---- spectrum --------------------------------------------------------------
@@ -681,4 +876,65 @@ proc fas_measure::noise_density {density variances {band 25e6}} {
         if {$variance < 0} {error "noise_density: variance $variance V^2"}
     }
     expr {sqrt($density ** 2 + [::tcl::mathop::+ 0.0 {*}$variances] / $band) * 1e9}
+}
+
+# ---- run cost ----------------------------------------------------------------
+
+# Cost of an ngspice run from its log and its simulated time: dict newton_iterations,
+# time_points, mos_count, cpu_s, evals_per_us_m.
+proc fas_measure::run_cost {path duration} {
+    # The deck prints rusage totiter and tranpoints, its CPU ticks from /proc
+    # (ngspice_cpu_ticks user system per_second) and ngspice's inventory of the
+    # circuit it ran, so the MOS count follows any netlist that replaces a cell.
+    variable mos_types
+    require_numbers run_cost [list $duration]
+    if {!($duration > 0)} {error "run_cost: simulated time $duration s"}
+    if {![file isfile $path] || ![file readable $path]} {
+        error "run_cost: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    # progress lines end in carriage returns
+    set lines [lmap line [split [string map [list \r \n] $text] \n] {string trim $line}]
+
+    set patterns {
+        newton_iterations {^Total iterations = ([0-9]+)$}
+        time_points {^Transient timepoints = ([0-9]+)$}
+        cpu {^ngspice_cpu_ticks ([0-9]+) ([0-9]+) ([0-9]+)$}
+    }
+    dict for {name pattern} $patterns {
+        set found [lsearch -all -inline -regexp $lines $pattern]
+        if {[llength $found] != 1} {
+            error "run_cost: $path: [llength $found] lines of $name, one expected"
+        }
+        set match($name) [lrange [regexp -inline $pattern [lindex $found 0]] 1 end]
+    }
+    lassign $match(cpu) user system per_second
+    if {$per_second == 0} {error "run_cost: $path: CPU ticks per second 0"}
+
+    # inventory: lines 'type: count' up to the first blank line
+    set start [lsearch -all -exact $lines "Circuit Inventory"]
+    if {[llength $start] != 1} {
+        error "run_cost: $path: [llength $start] circuit inventories, one expected"
+    }
+    set mos_count 0
+    set entries 0
+    foreach line [lrange $lines [lindex $start 0]+1 end] {
+        if {$line eq ""} {
+            if {$entries} break
+            continue
+        }
+        if {![regexp {^(\S+): ([0-9]+)$} $line -> type number]} {
+            error "run_cost: $path: inventory line '$line'"
+        }
+        incr entries
+        if {[regexp $mos_types $type]} {incr mos_count $number}
+    }
+    if {$mos_count == 0} {error "run_cost: $path: no MOS transistors in the inventory"}
+
+    set iterations [lindex $match(newton_iterations) 0]
+    dict create newton_iterations $iterations time_points [lindex $match(time_points) 0] \
+        mos_count $mos_count cpu_s [expr {($user + $system) / double($per_second)}] \
+        evals_per_us_m [expr {double($iterations) * $mos_count / ($duration * 1e6) / 1e6}]
 }

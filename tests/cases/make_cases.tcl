@@ -8,7 +8,11 @@
 # unit k falls 0.1 ns after k x 5 ns and tracks 7.1 ns before, xa is high
 # from 17.7 to 32.7 ns, xb from 37.7 to 52.7 ns, vld from 27.7 to 32.7 and
 # 47.7 to 52.7 ns, and vout holds each set's sample from 2 ns after its
-# transfer starts until it ends. Times are kept in integer picoseconds.
+# transfer starts until it ends. RST_N rises at 20 ns. The next stage opens
+# CONN 10 ps after the rising CLK edge in vld and closes HOLD 0.5 ns later;
+# HOLD opens 1 ps after the CLK fall and CONN closes 100 ps after it. vout
+# reads 10 mV above the held sample, so a value taken at the CLK edge or
+# after the reset is told from the held one. Times are in integer picoseconds.
 
 namespace eval cases {
     variable vddd 1.2
@@ -16,19 +20,29 @@ namespace eval cases {
     variable edge 50
     variable frame 40000
     variable period 5000
-    variable names {vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7}
+    variable names {vout vheld conn hold rstn clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7}
+    # next stage, in ps from the rising CLK edge; its controls swing 0 to 1 V in 20 ps
+    variable connect_open 10
+    variable hold_delay 500
+    variable hold_open 2501
+    variable connect_close 2600
+    variable switch_edge 20
+    # vout above the held value
+    variable edge_offset 0.01
 }
 
 # Breakpoints {time value} of a logic signal high over sorted {rise fall} intervals.
-proc cases::logic {intervals} {
+proc cases::logic {intervals {high ""} {ramp ""}} {
     variable vddd
     variable edge
+    if {$high eq ""} {set high $vddd}
+    if {$ramp ne ""} {set edge $ramp}
     set points {}
     foreach interval $intervals {
         lassign $interval rise fall
         lappend points [list [expr {$rise - $edge / 2}] 0.0] \
-            [list [expr {$rise + $edge / 2}] $vddd] \
-            [list [expr {$fall - $edge / 2}] $vddd] \
+            [list [expr {$rise + $edge / 2}] $high] \
+            [list [expr {$fall - $edge / 2}] $high] \
             [list [expr {$fall + $edge / 2}] 0.0]
     }
     return $points
@@ -63,12 +77,21 @@ proc cases::default_value {m} {
     expr {$gain * 0.2 * cos(2 * acos(-1) * $m / 64.0)}
 }
 
-# Signals of a record: dict name to breakpoints; faults change single units.
-# Faults: {double_fall unit frame}, {short_track unit frame ps},
-# {late_fall unit frame ps}, {no_fall unit frame}, {vld_glitch frame}.
+# Signals of a record: dict name to breakpoints; faults change single units
+# or the next stage in one frame. Faults: {double_fall unit frame},
+# {short_track unit frame ps}, {late_fall unit frame ps}, {no_fall unit frame},
+# {vld_glitch frame}, {connect_late frame ps} (CONN opens late by ps),
+# {hold_after frame ps} (HOLD closes ps after CONN opens), {no_hold frame}.
 proc cases::signals {frames first_vld faults {value cases::default_value}} {
     variable frame
     variable period
+    variable vddd
+    variable connect_open
+    variable hold_delay
+    variable hold_open
+    variable connect_close
+    variable switch_edge
+    variable edge_offset
     # frame 0 starts at 40 ns, after one frame of history
     set origin $frame
     set end [expr {$origin + $frames * $frame + 15000}]
@@ -112,6 +135,9 @@ proc cases::signals {frames first_vld faults {value cases::default_value}} {
     set xb {}
     set vld {}
     set vout {{0 0.0}}
+    set vheld {{0 0.0}}
+    set open_windows {}
+    set hold_windows {}
     for {set n -1} {$n < $frames} {incr n} {
         set base [expr {$origin + $n * $frame}]
         lappend xa [list [expr {$base + 17700}] [expr {$base + 32700}]]
@@ -120,11 +146,47 @@ proc cases::signals {frames first_vld faults {value cases::default_value}} {
             lappend vld [list [expr {$base + 27700}] [expr {$base + 32700}]]
             lappend vld [list [expr {$base + 47700}] [expr {$base + 52700}]]
         }
+        # next stage: late CONN, early HOLD or none in a faulty frame
+        set late 0
+        set hold_after $hold_delay
+        set hold 1
+        foreach fault $faults {
+            lassign $fault kind fault_frame amount
+            if {$fault_frame != $n} continue
+            switch $kind {
+                connect_late {set late $amount}
+                hold_after {set hold_after $amount}
+                no_hold {set hold 0}
+            }
+        }
         foreach start {17700 37700} offset {0 1} {
-            set y [$value [expr {2 * ($n - $first_vld) + $offset}]]
+            set held [$value [expr {2 * ($n - $first_vld) + $offset}]]
+            set shown [expr {$held + $edge_offset}]
+            set edge [expr {$base + $start + 12300}]
+            set open [expr {$edge + $connect_open + $late}]
+            set close [expr {$edge + $connect_close}]
+            set reset [expr {$open + $hold_after}]
             lappend vout [list [expr {$base + $start}] 0.0] \
-                [list [expr {$base + $start + 2000}] $y] \
-                [list [expr {$base + $start + 15000}] $y] \
+                [list [expr {$base + $start + 2000}] $shown] \
+                [list [expr {$base + $start + 15000}] $shown] \
+                [list [expr {$base + $start + 15500}] 0.0]
+            if {$n < $first_vld} {
+                lappend vheld {*}[lrange $vout end-3 end]
+                continue
+            }
+            lappend open_windows [list $open $close]
+            lappend vheld [list [expr {$base + $start}] 0.0] \
+                [list [expr {$base + $start + 2000}] $shown] \
+                [list [expr {$open - 5}] $shown] [list [expr {$open + 5}] $held]
+            if {$hold} {
+                lappend hold_windows [list $reset [expr {$edge + $hold_open}]]
+                lappend vheld [list [expr {$reset - 10}] $held] [list [expr {$reset + 10}] 0.0] \
+                    [list [expr {$close - 10}] 0.0]
+            } else {
+                lappend vheld [list [expr {$close - 10}] $held]
+            }
+            lappend vheld [list [expr {$close + 10}] $shown] \
+                [list [expr {$base + $start + 15000}] $shown] \
                 [list [expr {$base + $start + 15500}] 0.0]
         }
         foreach fault $faults {
@@ -134,6 +196,19 @@ proc cases::signals {frames first_vld faults {value cases::default_value}} {
             }
         }
     }
+    # CONN is on between the open windows
+    set connected {}
+    set from -1000
+    foreach window $open_windows {
+        lappend connected [list $from [lindex $window 0]]
+        set from [lindex $window 1]
+    }
+    lappend connected [list $from [expr {$end + 1000}]]
+    dict set signals conn [logic $connected 1.0 $switch_edge]
+    dict set signals hold [logic $hold_windows 1.0 $switch_edge]
+    # a HOLD that closes before CONN opens puts the reset ahead of the opening
+    dict set signals vheld [lsort -integer -index 0 $vheld]
+    dict set signals rstn [list {0 0.0} {19975 0.0} [list 20025 $vddd]]
     dict set signals xa [logic $xa]
     dict set signals xb [logic $xb]
     dict set signals vld [logic [lsort -integer -index 0 $vld]]
@@ -211,7 +286,9 @@ proc cases::write_all {folder} {
         text [string map {5.00000000e-01 5.0000O000e-01} $single] \
         backwards [string map {2.00000000e-09 0.50000000e-09} $single] \
         scales [string map {"1.00000000e+00  2.0" "1.00000000e+00  3.0"} $paired] \
-        header "time vout clk vout\n$body"]
+        header "time vout clk vout\n$body" \
+        repeated [string map {"+00\n 2.0" "+00\n 1.00000000e-09  6.00000000e-01  1.10000000e+00\n 2.0"} \
+            $single]]
     dict for {name text} $cases {
         write [file join $folder wrdata_$name.txt] $text
     }

@@ -1,5 +1,5 @@
 # ==========================================================================
-# crossings.test : threshold crossings and values at a time
+# crossings.test : threshold crossings, values at a time and means
 # ==========================================================================
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
@@ -80,5 +80,46 @@ test value-2.3 {no time} -body {
 test value-2.4 {empty waveform} -body {
     value_at {} {} 0
 } -returnCodes error -result {value_at: no waveform or no time}
+
+# ---- mean over a window ------------------------------------------------------
+
+test mean-1.1 {a ramp between two samples: the value at the middle} -body {
+    mean_over {0 10} {0.0 1.0} 2 4
+} -match within -result {0.3 1e-12}
+
+test mean-1.2 {a window across samples, its ends interpolated} -body {
+    mean_over $triangle_times $triangle_values 0.5 2.25
+} -match within -result [list [expr {0.90625 / 1.75}] 1e-12]
+
+test mean-1.3 {a late step weighs by its time, not by its samples} -body {
+    mean_over {0 1 1.001 2 3 4 5 6 7 8} {0.0 0.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0} 0 8
+} -match within -result {0.8749375 1e-9}
+
+test mean-1.4 {0.55 V with 10 mV of ripple over whole periods} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        set time [expr {$index * 1e-11}]
+        lappend times $time
+        lappend values [expr {0.55 + 0.01 * sin(2 * acos(-1) * $time / 1e-9)}]
+    }
+    mean_over $times $values 1e-9 6e-9
+} -match within -result {0.55 1e-9}
+
+test mean-2.1 {a window reversed} -body {
+    mean_over {0 10} {0.0 1.0} 4 2
+} -returnCodes error -result {mean_over: window 4000000000.000 ns .. 2000000000.000 ns}
+
+test mean-2.2 {a window beyond the record} -body {
+    mean_over {0 10} {0.0 1.0} 2 11
+} -returnCodes error -match glob -result {value_at: 11 s outside the record*}
+
+test mean-2.3 {a garbled value} -body {
+    mean_over {0 1 2} {0.0 x 1.0} 0 2
+} -returnCodes error -match glob -result {mean_over: not a list of finite numbers*}
+
+test mean-2.4 {lists of unequal length} -body {
+    mean_over {0 1 2} {0.0 1.0} 0 1
+} -returnCodes error -result {mean_over: 3 times and 2 values}
 
 cleanupTests

@@ -14,7 +14,7 @@ source [file join $cases make_cases.tcl]
 # temporary files outside the work tree
 set scratch [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
 configure -tmpdir [file join $scratch fas_measure_tests]
-set record_vectors {vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7}
+set record_vectors {vout vheld conn hold rstn clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7}
 
 # Match numbers against expected values, the last element of expected being the tolerance.
 proc within {expected actual} {

@@ -1,5 +1,5 @@
 # ==========================================================================
-# record.test : sample records and the record checks (review F1, F5)
+# record.test : sample records, held values and record checks
 # ==========================================================================
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
@@ -22,12 +22,12 @@ proc verdict {faults} {
 
 # ---- sample record ---------------------------------------------------------
 
-test sample-1.1 {samples at the rising CLK edge inside each vld pulse} -body {
+test sample-1.1 {outputs at the rising CLK edge inside each vld pulse} -body {
     dict get [sample_record $good 1.2 10] times
 } -match within -result {70e-9 90e-9 110e-9 130e-9 150e-9 170e-9 190e-9 210e-9 230e-9 250e-9
     1e-15}
 
-test sample-1.2 {values of vout at those edges} -body {
+test sample-1.2 {samples: the held values} -body {
     dict get [sample_record $good 1.2 4] samples
 } -match within -result [concat [lmap m {0 1 2 3} {cases::default_value $m}] 1e-6]
 
@@ -65,9 +65,18 @@ test sample-2.1 {fewer vld pulses than samples asked for} -body {
     sample_record $good 1.2 8 3
 } -returnCodes error -result {sample_record: 7 vld pulses after skipping 3, 8 needed}
 
+test sample-1.8 {every pulse after the skipped ones} -body {
+    list [llength [dict get [sample_record $good 1.2 all] times]] \
+        [lindex [dict get [sample_record $good 1.2 all 3] times] 0]
+} -match within -result {10 130e-9 1e-15}
+
 test sample-2.2 {missing vector} -body {
     sample_record [dict remove $good vld] 1.2 4
-} -returnCodes error -result {sample_record: no vector vld}
+} -returnCodes error -result {record refused: no vector vld}
+
+test sample-2.7 {no pulse left for all} -body {
+    sample_record $good 1.2 all 10
+} -returnCodes error -result {sample_record: no vld pulses after skipping 10}
 
 test sample-2.3 {garbled count} -body {
     sample_record $good 1.2 four
@@ -76,6 +85,78 @@ test sample-2.3 {garbled count} -body {
 test sample-2.4 {neither set transferring at a sample} -body {
     sample_record [dict replace $good xa [lmap value [dict get $good xa] {expr {0.0}}]] 1.2 4
 } -returnCodes error -result {record refused: xa and xb both low at the sample at 70.000 ns}
+
+# ---- held value (review R4) ---------------------------------------------------
+
+# Record of 5 frames with next-stage faults, sampled: the message, or the record.
+proc held {faults} {
+    catch {sample_record [record $faults] 1.2 10} result
+    return $result
+}
+
+test held-1.1 {the held value is returned, not vout at the CLK edge 10 mV above it} -body {
+    set record [sample_record $good 1.2 6]
+    set edge_values [lmap time [dict get $record times] {
+        value_at [dict get $good time] [dict get $good vout] $time
+    }]
+    concat [dict get $record samples] [lmap edge $edge_values held [dict get $record samples] {
+        expr {$edge - $held}
+    }]
+} -match within -result [concat [lmap m {0 1 2 3 4 5} {cases::default_value $m}] \
+    {0.01 0.01 0.01 0.01 0.01 0.01} 1e-6]
+
+test held-1.2 {read midway from CONN opening (10 ps) to HOLD closing (510 ps)} -body {
+    set record [sample_record $good 1.2 3]
+    lmap read [dict get $record read_times] edge [dict get $record times] {
+        expr {$read - $edge}
+    }
+} -match within -result {260e-12 260e-12 260e-12 1e-15}
+
+test held-1.3 {CONN 90 ps after the edge is accepted and the reading follows it} -body {
+    set record [held {{connect_late 2 80}}]
+    list [expr {[lindex [dict get $record read_times] 4] - [lindex [dict get $record times] 4]}] \
+        [expr {[lindex [dict get $record samples] 4] - [cases::default_value 4]}]
+} -match within -result {340e-12 0.0 1e-12}
+
+test held-1.4 {HOLD 60 ps after CONN is accepted} -body {
+    set record [held {{hold_after 3 60}}]
+    list [expr {[lindex [dict get $record read_times] 6] - [lindex [dict get $record times] 6]}] \
+        [expr {[lindex [dict get $record samples] 6] - [cases::default_value 6]}]
+} -match within -result {40e-12 0.0 1e-12}
+
+test held-1.5 {CONN 90 ps before the edge is accepted} -body {
+    set record [held {{connect_late 3 -100}}]
+    expr {[lindex [dict get $record read_times] 6] - [lindex [dict get $record times] 6]}
+} -match within -result {160e-12 1e-12}
+
+test held-2.1 {CONN 110 ps after the edge is refused} -body {
+    held {{connect_late 2 100}}
+} -result {record refused: CONN opens 0 times within 0.100 ns of the CLK edge at 150.000 ns}
+
+test held-2.2 {CONN 110 ps before the edge is refused} -body {
+    held {{connect_late 3 -120}}
+} -result {record refused: CONN opens 0 times within 0.100 ns of the CLK edge at 190.000 ns}
+
+test held-2.3 {HOLD 40 ps after CONN is refused: break before make} -body {
+    held {{hold_after 2 40}}
+} -result {record refused: HOLD closes 0.040 ns after CONN opens at 150.010 ns, 0.050 ns needed}
+
+test held-2.4 {HOLD 20 ps before CONN is refused} -body {
+    held {{hold_after 3 -20}}
+} -result {record refused: HOLD is closed when CONN opens at 190.010 ns}
+
+test held-2.5 {no HOLD in a vld pulse is refused} -body {
+    held {{no_hold 1}}
+} -result {record refused: HOLD does not close from CONN opening at 110.010 ns to the end of\
+    the vld pulse at 112.700 ns}
+
+test held-2.6 {missing vheld, conn or hold} -body {
+    lmap name {vheld conn hold} {
+        catch {sample_record [dict remove $good $name] 1.2 4} message
+        set message
+    }
+} -result {{record refused: no vector vheld} {record refused: no vector conn}\
+    {record refused: no vector hold}}
 
 # ---- record checks ---------------------------------------------------------
 

@@ -31,6 +31,39 @@ test wrdata-1.5 {file written by ngspice with wr_singlescale reads the same} -bo
         eq [read_wrdata [file join $cases ngspice_paired.txt] {vout clk}]}
 } -result 1
 
+# ---- repeated time stamps ---------------------------------------------------
+
+test wrdata-3.1 {two equal time stamps: the later row stands} -body {
+    set data [read_wrdata [file join $cases wrdata_repeated.txt] {vout clk}]
+    list [dict get $data time] [dict get $data vout] [dict get $data clk]
+} -result {{0.0 1e-9 2e-9} {0.0 0.6 1.0} {0.0 1.1 0.0}}
+
+test wrdata-3.2 {three equal stamps and a pair at the end: the last of each stands} -setup {
+    set path [makeFile "time vout\n 0 1\n 1e-9 2\n 1e-9 3\n 1e-9 4\n 2e-9 5\n 3e-9 6\n 3e-9 7\n" equal.txt]
+} -body {
+    set data [read_wrdata $path {vout}]
+    list [dict get $data time] [dict get $data vout]
+} -cleanup {
+    removeFile equal.txt
+} -result {{0.0 1e-9 2e-9 3e-9} {1.0 4.0 5.0 7.0}}
+
+test wrdata-3.3 {equal stamps in the paired layout} -setup {
+    set path [makeFile "time vout time clk\n 0 1 0 5\n 1e-9 2 1e-9 6\n 1e-9 3 1e-9 7\n" pair.txt]
+} -body {
+    set data [read_wrdata $path {vout clk}]
+    list [dict get $data time] [dict get $data vout] [dict get $data clk]
+} -cleanup {
+    removeFile pair.txt
+} -result {{0.0 1e-9} {1.0 3.0} {5.0 7.0}}
+
+test wrdata-3.4 {a stamp that falls back after an equal pair is refused} -setup {
+    set path [makeFile "time vout\n 0 1\n 2e-9 2\n 2e-9 3\n 1e-9 4\n" back.txt]
+} -body {
+    read_wrdata $path {vout}
+} -cleanup {
+    removeFile back.txt
+} -returnCodes error -match glob -result {*: time decreasing at line 5}
+
 # ---- refusals --------------------------------------------------------------
 
 test wrdata-2.1 {missing file} -body {
@@ -53,9 +86,9 @@ test wrdata-2.5 {non-numeric line} -body {
     read_wrdata [file join $cases wrdata_text.txt] {clk}
 } -returnCodes error -match glob -result {*: line 3 is not numeric: *}
 
-test wrdata-2.6 {time not increasing} -body {
+test wrdata-2.6 {time decreasing} -body {
     read_wrdata [file join $cases wrdata_backwards.txt] {vout}
-} -returnCodes error -match glob -result {*: time not increasing at line 4}
+} -returnCodes error -match glob -result {*: time decreasing at line 4}
 
 test wrdata-2.7 {repeated scale column that differs from the first} -body {
     read_wrdata [file join $cases wrdata_scales.txt] {vout}
