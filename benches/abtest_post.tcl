@@ -9,13 +9,15 @@ lappend auto_path [file join $root tcl]
 package require fas_measure
 
 set vddd [expr {$env(SIGNOFF_VDDD)}]
-set names {vout clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 tm0 tm1}
+set names {vheld conn hold rstn clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 tm0 tm1}
 set data [fas_measure::read_wrdata [file join $env(SIGNOFF_DIR) abtest.txt] $names]
 
 # ---- records: 64 normal outputs, then 32 of each set alone -------------------
-# A test-mode record starts at the first vld pulse one set life (40 ns) plus
-# the TM synchroniser (20 ns) after the pin changed: every output from there
-# on was tracked and transferred in the new mode.
+# The normal record starts at the last output within the start-up limit (200 ns)
+# of the release, the first that a passing start-up row leaves settled, and
+# ends before the first mode change. A test-mode record starts at the first vld
+# pulse one set life (40 ns) plus the TM synchroniser (20 ns) after the pin
+# changed: every output from there on was tracked and transferred in the new mode.
 proc take {data vddd count skip set {before ""}} {
     set record [fas_measure::sample_record $data $vddd $count $skip]
     fas_measure::check_record $data $vddd $record
@@ -35,7 +37,11 @@ if {$to_a eq "" || $to_b eq "" || $to_b <= $to_a} {
     error "abtest: TM does not change to 01 and then to 10"
 }
 set settle 60e-9
-set normal [take $data $vddd 64 16 "" $to_a]
+set release [fas_measure::release_time $data $vddd]
+set skip [fas_measure::pulses_before $data $vddd $release]
+set outputs [fas_measure::sample_record $data $vddd all $skip]
+set first [fas_measure::settled_start [dict get $outputs times] $release 200e-9]
+set normal [take $data $vddd 64 [expr {$skip + $first}] "" $to_a]
 set alone_a [take $data $vddd 32 [fas_measure::pulses_before $data $vddd [expr {$to_a + $settle}]] A $to_b]
 set alone_b [take $data $vddd 32 [fas_measure::pulses_before $data $vddd [expr {$to_b + $settle}]] B]
 
@@ -56,3 +62,12 @@ puts "measured_dbc = [format %.3f $measured]"
 puts "predicted_dbc = [format %.3f $predicted]"
 puts "offset_cycles = $cycles"
 puts "pred_err_db = [format %.3f [fas_measure::prediction_error $predicted $measured]]"
+
+# ---- cost of the run ------------------------------------------------------------------
+set cost [fas_measure::run_cost [file join $env(SIGNOFF_DIR) run.log] \
+    [lindex [dict get $data time] end]]
+puts "newton_iterations = [dict get $cost newton_iterations]"
+puts "time_points = [dict get $cost time_points]"
+puts "mos_count = [dict get $cost mos_count]"
+puts "cpu_s = [format %.1f [dict get $cost cpu_s]]"
+puts "evals_per_us_m = [format %.2f [dict get $cost evals_per_us_m]]"
