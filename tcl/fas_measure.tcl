@@ -463,6 +463,9 @@ proc fas_measure::check_record {data vddd record} {
 proc fas_measure::check_frames {unit_edges data_end record} {
     # Frames start frame_lead before bp0 falls for the first sample's first tap; a
     # last frame that the data ends inside needs only the falls due before the end.
+    # After a reset bp0 can first fall a frame after the others: the frames then
+    # count back from its first fall, and in a frame before it no unit is due
+    # before its own first fall.
     variable period
     variable frame
     variable first_tap
@@ -471,9 +474,15 @@ proc fas_measure::check_frames {unit_edges data_end record} {
     set first [lindex [dict get $record times] 0]
     set last [lindex [dict get $record times] end]
     set bp0_falls [dict get $unit_edges 0 fall]
-    set reference [last_before $bp0_falls [expr {$first - $first_tap + $fall_tolerance}]]
+    if {[llength $bp0_falls] == 0} {
+        error "record refused: bp0 does not fall"
+    }
+    set bp0_first [expr {[lindex $bp0_falls 0] - $frame_lead}]
+    set tap [expr {$first - $first_tap + $fall_tolerance}]
+    set reference [last_before $bp0_falls $tap]
     if {$reference eq ""} {
-        error "record refused: bp0 has no fall before the first tap of the sample at [ns $first]"
+        set reference [lindex $bp0_falls 0]
+        set reference [expr {$reference - $frame * ceil(($reference - $tap) / $frame)}]
     }
     for {set start [expr {$reference - $frame_lead}]} {$start < $last} \
             {set start [expr {$start + $frame}]} {
@@ -481,10 +490,13 @@ proc fas_measure::check_frames {unit_edges data_end record} {
         set reference [expr {$start + $frame_lead}]
         foreach unit {0 1 2 3 4 5 6 7} {
             set expected [expr {$reference + $unit * $period}]
-            set falls [lmap fall [dict get $unit_edges $unit fall] {
+            set unit_falls [dict get $unit_edges $unit fall]
+            set falls [lmap fall $unit_falls {
                 if {$fall >= $start && $fall < $end} {set fall} else continue
             }]
-            set required [expr {$expected + $fall_tolerance < $end}]
+            set required [expr {$expected + $fall_tolerance < $end
+                && ($start >= $bp0_first || [llength $unit_falls] == 0
+                    || $expected + $fall_tolerance >= [lindex $unit_falls 0])}]
             if {[llength $falls] > 1 || [llength $falls] < $required} {
                 error "record refused: bp$unit falls [llength $falls] times in the frame\
                     from [ns $start]"

@@ -81,7 +81,9 @@ proc cases::default_value {m} {
 # or the next stage in one frame. Faults: {double_fall unit frame},
 # {short_track unit frame ps}, {late_fall unit frame ps}, {no_fall unit frame},
 # {vld_glitch frame}, {connect_late frame ps} (CONN opens late by ps),
-# {hold_after frame ps} (HOLD closes ps after CONN opens), {no_hold frame}.
+# {hold_after frame ps} (HOLD closes ps after CONN opens), {no_hold frame},
+# {reset_start} (units first fall in frame 0, unit 0 in frame 1, and vld
+# starts with set B of frame 0, as after a reset release).
 proc cases::signals {frames first_vld faults {value cases::default_value}} {
     variable frame
     variable period
@@ -102,9 +104,11 @@ proc cases::signals {frames first_vld faults {value cases::default_value}} {
     }
     dict set signals clk [logic $clock]
     # unit gates
+    set after_reset [expr {[lsearch -exact -index 0 $faults reset_start] >= 0}]
     foreach unit {0 1 2 3 4 5 6 7} {
         set intervals {}
-        for {set n -1} {$n <= $frames} {incr n} {
+        set start_frame [expr {$after_reset ? ($unit == 0) : -1}]
+        for {set n $start_frame} {$n <= $frames} {incr n} {
             set fall [expr {$origin + $n * $frame + $unit * $period + 100}]
             set rise [expr {$fall - 7100}]
             set reopen {}
@@ -143,7 +147,9 @@ proc cases::signals {frames first_vld faults {value cases::default_value}} {
         lappend xa [list [expr {$base + 17700}] [expr {$base + 32700}]]
         lappend xb [list [expr {$base + 37700}] [expr {$base + 52700}]]
         if {$n >= $first_vld} {
-            lappend vld [list [expr {$base + 27700}] [expr {$base + 32700}]]
+            if {!$after_reset || $n > 0} {
+                lappend vld [list [expr {$base + 27700}] [expr {$base + 32700}]]
+            }
             lappend vld [list [expr {$base + 47700}] [expr {$base + 52700}]]
         }
         # next stage: late CONN, early HOLD or none in a faulty frame

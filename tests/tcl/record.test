@@ -14,7 +14,7 @@ proc record {faults} {
 # Message of checking a record with faults, or "accepted".
 proc verdict {faults} {
     set data [record $faults]
-    if {[catch {check_record $data 1.2 [sample_record $data 1.2 10]} message]} {
+    if {[catch {check_record $data 1.2 [sample_record $data 1.2 all]} message]} {
         return $message
     }
     return accepted
@@ -218,8 +218,29 @@ test check-3.2 {a record that starts before the data} -body {
     set record [sample_record $good 1.2 4]
     dict set record times [lreplace [dict get $record times] 0 0 20e-9]
     check_record $good 1.2 $record
-} -returnCodes error -result {record refused: bp0 has no fall before the first tap of the sample at\
-    20.000 ns}
+} -returnCodes error -result {record refused: bp0 has no rise before its fall at 0.100 ns}
+
+test check-3.3 {bp0 never falls} -body {
+    check_record [dict replace $good bp0 [lrepeat [llength [dict get $good time]] 1.2]] 1.2 \
+        [sample_record $good 1.2 4]
+} -returnCodes error -result {record refused: bp0 does not fall}
+
+# ---- the first outputs after a reset release -----------------------------------
+
+test reset-1.1 {units from frame 0, bp0 from frame 1: accepted from the first output} -body {
+    set data [record reset_start]
+    set record [sample_record $data 1.2 9]
+    check_record $data 1.2 $record
+    list [lindex [dict get $record sets] 0] [lindex [dict get $record times] 0]
+} -match glob -result {B 9*e-8}
+
+test reset-1.2 {a unit that falls twice in the first frame is refused} -body {
+    verdict {reset_start {double_fall 5 0}}
+} -result {record refused: bp5 falls 2 times in the frame from 38.850 ns}
+
+test reset-1.3 {a unit of the first output's set that does not fall is refused} -body {
+    verdict {reset_start {no_fall 5 0}}
+} -result {record refused: bp5 falls 0 times from 52.700 ns to the sample at 90.000 ns}
 
 # ---- a full 64-sample record -----------------------------------------------
 
