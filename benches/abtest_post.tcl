@@ -13,8 +13,8 @@ set names {vheld conn hold rstn clk vld xa xb bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 tm
 set data [fas_measure::read_wrdata [file join $env(SIGNOFF_DIR) abtest.txt] $names]
 
 # ---- records: 64 normal outputs, then 32 of each set alone -------------------
-# The normal record starts at the last output within the start-up limit (200 ns)
-# of the release, the first that a passing start-up row leaves settled, and
+# The normal record starts at the output nearest the release + 200 ns (the
+# start-up row's limit), which a passing start-up row leaves settled, and
 # ends before the first mode change. A test-mode record starts at the first vld
 # pulse one set life (40 ns) plus the TM synchroniser (20 ns) after the pin
 # changed: every output from there on was tracked and transferred in the new mode.

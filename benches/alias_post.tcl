@@ -18,10 +18,9 @@ set skip [fas_measure::pulses_before $data $vddd $release]
 set outputs [fas_measure::sample_record $data $vddd all $skip]
 
 # ---- one record a tone -----------------------------------------------------------
-# The first record starts at the last output within the start-up limit (200 ns)
-# of the release: the first that a passing start-up row leaves settled (220 ns
-# with the release at 20.025 ns). The deck changes the tone 2.5 ns before the
-# first tap of each later record.
+# The first record starts at the output nearest the release + 200 ns (the
+# start-up row's limit), 220 ns, which a passing start-up row leaves settled.
+# The deck changes the tone 2.5 ns before the first tap of each later record.
 set first [fas_measure::settled_start [dict get $outputs times] $release 200e-9]
 foreach tone {200 250 300} offset {0 64 128} {
     set record [fas_measure::sample_record $data $vddd 64 [expr {$skip + $first + $offset}]]

@@ -631,24 +631,27 @@ proc fas_measure::startup_time {times samples release {tolerance ""} {lag ""}} {
         bound [expr {$first == $count - $lag}] miss $miss deviation $deviation
 }
 
-# Index of the first output that a start-up within limit leaves settled: the last at or before release + limit.
+# Index of the output nearest release + limit, the first that records take after a start-up within limit.
 proc fas_measure::settled_start {times release limit} {
-    # Outputs lie on a grid, so a start-up that meets the limit points at this
-    # output or an earlier one; the first output after release + limit would
-    # waste one and move every later record.
+    # A start-up that meets the limit leaves every output settled from the last
+    # one at or before release + limit, so the nearest output is settled too.
+    # Unlike the first output after that time, it stays the same output when
+    # the CLK and RST_N edges move by picoseconds, so records placed by their
+    # nominal times (and tone changes timed to them) keep their place.
+    variable output_period
     require_numbers settled_start $times
     require_numbers settled_start [list $release $limit]
-    # 1 fs keeps an output exactly at the limit from rounding out
-    set latest [expr {$release + $limit + 1e-15}]
+    set target [expr {$release + $limit}]
     set found -1
     set index 0
     foreach time $times {
-        if {$time > $latest} break
-        set found $index
+        if {abs($time - $target) <= $output_period / 2.0} {set found $index}
+        if {$time > $target} break
         incr index
     }
     if {$found < 0} {
-        error "settled_start: no output from the release at [ns $release] to [ns $limit] after it"
+        error "settled_start: no output within [ns [expr {$output_period / 2.0}]] of\
+            [ns $target], [ns $limit] after the release"
     }
     return $found
 }

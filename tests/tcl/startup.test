@@ -186,7 +186,7 @@ test startup-5.1 {from a record: release, held outputs, start-up 250 ns at outpu
     list [llength [dict get $record times]] [dict get $result startup] [dict get $result first]
 } -match within -result {80 250e-9 10 1e-12}
 
-# ---- first settled output of a passing start-up ------------------------------------------
+# ---- first output of a record after the start-up ------------------------------------------
 
 # The benches' outputs: 80 ns + 20 ns x n.
 set bench_times [lmap time [output_times 20] {expr {$time + 10e-9}}]
@@ -195,24 +195,30 @@ test settled-1.1 {release 20.025 ns, limit 200 ns: the output at 220 ns} -body {
     settled_start $bench_times 20.025e-9 200e-9
 } -result 7
 
-test settled-1.2 {an output exactly at the limit counts} -body {
-    settled_start $bench_times 20e-9 200e-9
-} -result 7
+test settled-1.2 {the same output with the edges a few ps either way} -body {
+    list [settled_start [lmap time $bench_times {expr {$time + 2e-12}}] 20.025e-9 200e-9] \
+        [settled_start [lmap time $bench_times {expr {$time - 2e-12}}] 20.025e-9 200e-9]
+} -result {7 7}
 
-test settled-1.3 {a limit just short of an output: the one before} -body {
-    list [settled_start $bench_times 20e-9 199.99e-9] [settled_start $bench_times 19.975e-9 200e-9]
-} -result {6 6}
+test settled-1.3 {the nearest output: 9.9 ns after one, 9.9 ns before the next} -body {
+    list [settled_start $bench_times 29.9e-9 200e-9] [settled_start $bench_times 30.1e-9 200e-9]
+} -result {7 8}
 
 test settled-1.4 {limit 100 ns: output 2 at 120 ns} -body {
-    settled_start $bench_times 20e-9 100e-9
+    settled_start $bench_times 20.025e-9 100e-9
 } -result 2
 
-test settled-2.1 {no output by the limit} -body {
-    settled_start $bench_times 20e-9 40e-9
-} -returnCodes error -result {settled_start: no output from the release at 20.000 ns to 40.000 ns\
-    after it}
+test settled-2.1 {no output near the limit: the outputs end before it} -body {
+    settled_start $bench_times 20e-9 500e-9
+} -returnCodes error -result {settled_start: no output within 10.000 ns of 520.000 ns, 500.000 ns\
+    after the release}
 
-test settled-2.2 {garbled times} -body {
+test settled-2.2 {no output near the limit: a gap in the outputs} -body {
+    settled_start [lreplace $bench_times 7 7] 20.025e-9 200e-9
+} -returnCodes error -result {settled_start: no output within 10.000 ns of 220.025 ns, 200.000 ns\
+    after the release}
+
+test settled-2.3 {garbled times} -body {
     settled_start [lreplace $bench_times 3 3 x] 20e-9 200e-9
 } -returnCodes error -match glob -result {settled_start: not a list of finite numbers*}
 
