@@ -17,14 +17,17 @@ ADELAY DTAKE DHOLD next_delay
 ANOR [DTAKE DHOLD] DCONN next_nor
 .model next_nor d_nor(rise_delay=100p fall_delay=1p)
 ACTL [DHOLD DCONN] [HOLD CONN] next_out
-.model next_out dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)
+.model next_out dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)
 
 * ---- sampling capacitors ------------------------------------------------------------
-SCP OUTP LOADP CONN 0 next_switch
-SCN OUTN LOADN CONN 0 next_switch
-SRP LOADP NCM HOLD 0 next_switch
-SRN LOADN NCM HOLD 0 next_switch
-.model next_switch sw(vt=0.5 vh=0.05 ron=20 roff=1e12)
+* 20 ohm switches whose conductance follows a smooth step of the control from
+* 0.25 to 0.75 V and is exactly zero below
+BCP OUTP LOADP I = (V(OUTP) - V(LOADP)) * next_g(V(CONN))
+BCN OUTN LOADN I = (V(OUTN) - V(LOADN)) * next_g(V(CONN))
+BRP LOADP NCM I = (V(LOADP) - V(NCM)) * next_g(V(HOLD))
+BRN LOADN NCM I = (V(LOADN) - V(NCM)) * next_g(V(HOLD))
+.func next_x(v) = min(max(2 * (v - 0.25), 0), 1)
+.func next_g(v) = 0.05 * next_x(v) * next_x(v) * (3 - 2 * next_x(v))
 VNCM NCM 0 0.55
 CLP LOADP 0 0.3p
 CLN LOADN 0 0.3p

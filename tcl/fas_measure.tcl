@@ -37,7 +37,9 @@ namespace eval fas_measure {
 
     # next stage: CONN and HOLD are 0 to 1 V switch controls, on above 0.5 V
     variable switch_level 0.5
-    variable connect_tolerance 100e-12
+    # the CLK edge is interpolated between time points, and the bridge takes the
+    # first point past it: at the whole circuit's steps they lie up to ~150 ps apart
+    variable connect_tolerance 300e-12
     variable break_before_make 50e-12
 
     # start-up: outputs every 20 ns, compared one low-IF period (64 outputs) apart

@@ -112,11 +112,11 @@ test held-1.2 {read midway from CONN opening (10 ps) to HOLD closing (510 ps)} -
     }
 } -match within -result {260e-12 260e-12 260e-12 1e-15}
 
-test held-1.3 {CONN 90 ps after the edge is accepted and the reading follows it} -body {
-    set record [held {{connect_late 2 80}}]
+test held-1.3 {CONN 290 ps after the edge is accepted and the reading follows it} -body {
+    set record [held {{connect_late 2 280}}]
     list [expr {[lindex [dict get $record read_times] 4] - [lindex [dict get $record times] 4]}] \
         [expr {[lindex [dict get $record samples] 4] - [cases::default_value 4]}]
-} -match within -result {340e-12 0.0 1e-12}
+} -match within -result {540e-12 0.0 1e-12}
 
 test held-1.4 {HOLD 60 ps after CONN is accepted} -body {
     set record [held {{hold_after 3 60}}]
@@ -124,18 +124,18 @@ test held-1.4 {HOLD 60 ps after CONN is accepted} -body {
         [expr {[lindex [dict get $record samples] 6] - [cases::default_value 6]}]
 } -match within -result {40e-12 0.0 1e-12}
 
-test held-1.5 {CONN 90 ps before the edge is accepted} -body {
-    set record [held {{connect_late 3 -100}}]
+test held-1.5 {CONN 290 ps before the edge is accepted} -body {
+    set record [held {{connect_late 3 -300}}]
     expr {[lindex [dict get $record read_times] 6] - [lindex [dict get $record times] 6]}
-} -match within -result {160e-12 1e-12}
+} -match within -result {-40e-12 1e-12}
 
-test held-2.1 {CONN 110 ps after the edge is refused} -body {
-    held {{connect_late 2 100}}
-} -result {record refused: CONN opens 0 times within 0.100 ns of the CLK edge at 150.000 ns}
+test held-2.1 {CONN 310 ps after the edge is refused} -body {
+    held {{connect_late 2 300}}
+} -result {record refused: CONN opens 0 times within 0.300 ns of the CLK edge at 150.000 ns}
 
-test held-2.2 {CONN 110 ps before the edge is refused} -body {
-    held {{connect_late 3 -120}}
-} -result {record refused: CONN opens 0 times within 0.100 ns of the CLK edge at 190.000 ns}
+test held-2.2 {CONN 310 ps before the edge is refused} -body {
+    held {{connect_late 3 -320}}
+} -result {record refused: CONN opens 0 times within 0.300 ns of the CLK edge at 190.000 ns}
 
 test held-2.3 {HOLD 40 ps after CONN is refused: break before make} -body {
     held {{hold_after 2 40}}
