@@ -4,7 +4,7 @@
 
 COSIM := build/rtl/fas_seq_cosim.vvp
 
-.PHONY: all rtl sim test alias abtest clean
+.PHONY: all rtl sim test abtest frame clean
 
 all: rtl
 
@@ -22,8 +22,8 @@ sim: rtl
 test: rtl
 	tclsh scripts/test.tcl
 
-# ---- long whole-circuit runs, recorded in runs/ (CORNERS=tt,ss SAMPLES=0 narrow them) ---
-alias abtest: rtl
+# ---- whole-circuit runs outside CI, recorded in runs/ (CORNERS=tt,ss SAMPLES=0 narrow them) ---
+abtest frame: rtl
 	tclsh scripts/long.tcl $@ "$(CORNERS)" "$(SAMPLES)"
 
 clean:

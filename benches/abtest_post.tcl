@@ -64,10 +64,5 @@ puts "offset_cycles = $cycles"
 puts "pred_err_db = [format %.3f [fas_measure::prediction_error $predicted $measured]]"
 
 # ---- cost of the run ------------------------------------------------------------------
-set cost [fas_measure::run_cost [file join $env(SIGNOFF_DIR) run.log] \
+puts [fas_measure::cost_lines [file join $env(SIGNOFF_DIR) run.log] \
     [lindex [dict get $data time] end]]
-puts "newton_iterations = [dict get $cost newton_iterations]"
-puts "time_points = [dict get $cost time_points]"
-puts "mos_count = [dict get $cost mos_count]"
-puts "cpu_s = [format %.1f [dict get $cost cpu_s]]"
-puts "evals_per_us_m = [format %.2f [dict get $cost evals_per_us_m]]"

@@ -2,9 +2,6 @@
 * ==========================================================================
 * conv.sp : whole circuit, 64-sample coherent record at 50 MS/s
 * ==========================================================================
-* The post script takes the output at the rising CLK edge inside each vld
-* pulse, refuses the record if a unit samples other than once a frame or vld
-* flags a set that did not fully track, and prints SNDR, SFDR and gain.
 
 .include whole_circuit.sp
 .param vdd=1.2 vddd=1.2
@@ -18,8 +15,8 @@ VSN SINN 0 sin(0.25 {-ain} {fin} 0 0 0)
 VTM0 TM0 0 0
 VTM1 TM1 0 0
 
-* sixteen settling outputs (at ss, -40 C the CMFB takes ~300 ns to bring the
-* output common mode from its power-up value) and 64 recorded ones
+* 80 outputs: start-up is judged on the first 16 against the 16 a low-IF
+* period later, and the record takes 64 from the first settled one
 .tran 0.5n 1.67u uic
 
 .control

@@ -12,7 +12,7 @@ package provide fas_measure 1.0
 
 namespace eval fas_measure {
     namespace export read_wrdata crossings value_at sample_record pulses_before check_record \
-        release_time startup_time settled_start mean_over run_cost \
+        release_time startup_time settled_start mean_over run_cost cost_lines \
         dft bin_power sndr_db sfdr_db complex_gain spur_dbc ab_spur_prediction \
         prediction_error settling_time phase_margin noise_density
 
@@ -954,4 +954,15 @@ proc fas_measure::run_cost {path duration} {
     dict create newton_iterations $iterations time_points [lindex $match(time_points) 0] \
         mos_count $mos_count cpu_s [expr {($user + $system) / double($per_second)}] \
         evals_per_us_m [expr {double($iterations) * $mos_count / ($duration * 1e6) / 1e6}]
+}
+
+# The cost figures of a run as 'name = value' lines, for a post script to print.
+proc fas_measure::cost_lines {path duration} {
+    set cost [run_cost $path $duration]
+    join [list \
+        "newton_iterations = [dict get $cost newton_iterations]" \
+        "time_points = [dict get $cost time_points]" \
+        "mos_count = [dict get $cost mos_count]" \
+        "cpu_s = [format %.1f [dict get $cost cpu_s]]" \
+        "evals_per_us_m = [format %.2f [dict get $cost evals_per_us_m]]"] \n
 }

@@ -104,4 +104,20 @@ test cost-2.9 {no simulated time} -body {
     list [cost {} 0] [cost {} later]
 } -match glob -result {{run_cost: simulated time 0 s} {run_cost: not a list of finite numbers*}}
 
+# ---- printed lines -------------------------------------------------------------------
+
+test cost-3.1 {the five cost figures as name = value lines} -body {
+    set path [makeFile [log_text] run.log]
+    set lines [cost_lines $path 1.67e-6]
+    removeFile run.log
+    set lines
+} -result "newton_iterations = 209724\ntime_points = 55951\nmos_count = 360\ncpu_s = 356.0\nevals_per_us_m = 45.21"
+
+test cost-3.2 {a log without its cost lines fails} -body {
+    set path [makeFile [log_text {"Total iterations = 209724" ""}] run.log]
+    catch {cost_lines $path 1.67e-6} result
+    removeFile run.log
+    set result
+} -match glob -result {run_cost: *0 lines of newton_iterations, one expected}
+
 cleanupTests
