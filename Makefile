@@ -2,9 +2,12 @@
 # Makefile : build, simulate and test the sampler
 # ==============================================================================
 
-COSIM := build/rtl/fas_seq_cosim.vvp
+COSIM   := build/rtl/fas_seq_cosim.vvp
+LAYOUT  := build/layout/fas_core.gds
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl sim test alias abtest clean
+.PHONY: all rtl layout sim test alias abtest clean
 
 all: rtl
 
@@ -14,12 +17,24 @@ rtl: $(COSIM)
 $(COSIM): rtl/fas_seq.sv rtl/fas_seq_cosim.sv tb/build_cosim.tcl
 	tclsh tb/build_cosim.tcl
 
+# ---- sampler core layout (Magic, the kit's device generators) --------------------
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/fas_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fas_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+doc/fas_core_layout.png: $(LAYOUT) layout/fas_core_png.py
+	klayout -zz -r layout/fas_core_png.py -rd gds=$(LAYOUT) -rd png=$@
+
 # ---- the whole circuit at typical -----------------------------------------------
 sim: rtl
 	tclsh scripts/sim.tcl
 
 # ---- every test and the sign-off run ----------------------------------------------
-test: rtl
+test: rtl layout
 	tclsh scripts/test.tcl
 
 # ---- long whole-circuit runs, recorded in runs/ (CORNERS=tt,ss SAMPLES=0 narrow them) ---

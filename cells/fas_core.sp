@@ -7,9 +7,10 @@
 + HOLD0 HOLD1 HOLD2 HOLD3 HOLD4 HOLD5 HOLD6 HOLD7 XA XB RCF VSS
 
 * ---- unit 0 (set A) --------------------------------------------------
-* input switches: Ron <= 40 ohm at ss/-40 C/1.08 V at the top of the swing (0.35 V)
-XMIP0 INP IN0 LP0 VSS sg13_lv_nmos w=100u l=0.13u ng=20
-XMIN0 INN IN0 LN0 VSS sg13_lv_nmos w=100u l=0.13u ng=20
+* input switches: Ron <= 40 ohm at ss/-40 C/1.08 V at the top of the swing (0.35 V);
+* four 25 um fingers, as drawn: the extracted core simulates every finger
+XMIP0 INP IN0 LP0 VSS sg13_lv_nmos w=100u l=0.13u ng=4
+XMIN0 INN IN0 LN0 VSS sg13_lv_nmos w=100u l=0.13u ng=4
 * unit capacitors: 250 fF each, 12.86 um square; top plate (PLUS) on the SUM side
 XCUP0 RP0 LP0 cap_cmim w=12.86u l=12.86u
 XCUN0 RN0 LN0 cap_cmim w=12.86u l=12.86u
@@ -28,8 +29,8 @@ XMTP0 RP0 XA SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN0 RN0 XA SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * ---- unit 1 (set A) --------------------------------------------------
-XMIP1 INP IN1 LP1 VSS sg13_lv_nmos w=100u l=0.13u ng=20
-XMIN1 INN IN1 LN1 VSS sg13_lv_nmos w=100u l=0.13u ng=20
+XMIP1 INP IN1 LP1 VSS sg13_lv_nmos w=100u l=0.13u ng=4
+XMIN1 INN IN1 LN1 VSS sg13_lv_nmos w=100u l=0.13u ng=4
 XCUP1 RP1 LP1 cap_cmim w=12.86u l=12.86u
 XCUN1 RN1 LN1 cap_cmim w=12.86u l=12.86u
 XMBP1 RP1 BP1 RN1 VSS sg13_lv_nmos w=20u l=0.13u ng=4
@@ -41,8 +42,8 @@ XMTP1 RP1 XA SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN1 RN1 XA SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * ---- unit 2 (set A) --------------------------------------------------
-XMIP2 INP IN2 LP2 VSS sg13_lv_nmos w=100u l=0.13u ng=20
-XMIN2 INN IN2 LN2 VSS sg13_lv_nmos w=100u l=0.13u ng=20
+XMIP2 INP IN2 LP2 VSS sg13_lv_nmos w=100u l=0.13u ng=4
+XMIN2 INN IN2 LN2 VSS sg13_lv_nmos w=100u l=0.13u ng=4
 XCUP2 RP2 LP2 cap_cmim w=12.86u l=12.86u
 XCUN2 RN2 LN2 cap_cmim w=12.86u l=12.86u
 XMBP2 RP2 BP2 RN2 VSS sg13_lv_nmos w=20u l=0.13u ng=4
@@ -54,8 +55,8 @@ XMTP2 RP2 XA SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN2 RN2 XA SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * ---- unit 3 (set A) --------------------------------------------------
-XMIP3 INP IN3 LP3 VSS sg13_lv_nmos w=100u l=0.13u ng=20
-XMIN3 INN IN3 LN3 VSS sg13_lv_nmos w=100u l=0.13u ng=20
+XMIP3 INP IN3 LP3 VSS sg13_lv_nmos w=100u l=0.13u ng=4
+XMIN3 INN IN3 LN3 VSS sg13_lv_nmos w=100u l=0.13u ng=4
 XCUP3 RP3 LP3 cap_cmim w=12.86u l=12.86u
 XCUN3 RN3 LN3 cap_cmim w=12.86u l=12.86u
 XMBP3 RP3 BP3 RN3 VSS sg13_lv_nmos w=20u l=0.13u ng=4
@@ -67,8 +68,8 @@ XMTP3 RP3 XA SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN3 RN3 XA SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * ---- unit 4 (set B) --------------------------------------------------
-XMIP4 INP IN4 LP4 VSS sg13_lv_nmos w=100u l=0.13u ng=20
-XMIN4 INN IN4 LN4 VSS sg13_lv_nmos w=100u l=0.13u ng=20
+XMIP4 INP IN4 LP4 VSS sg13_lv_nmos w=100u l=0.13u ng=4
+XMIN4 INN IN4 LN4 VSS sg13_lv_nmos w=100u l=0.13u ng=4
 XCUP4 RP4 LP4 cap_cmim w=12.86u l=12.86u
 XCUN4 RN4 LN4 cap_cmim w=12.86u l=12.86u
 XMBP4 RP4 BP4 RN4 VSS sg13_lv_nmos w=20u l=0.13u ng=4
@@ -80,8 +81,8 @@ XMTP4 RP4 XB SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN4 RN4 XB SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * ---- unit 5 (set B) --------------------------------------------------
-XMIP5 INP IN5 LP5 VSS sg13_lv_nmos w=100u l=0.13u ng=20
-XMIN5 INN IN5 LN5 VSS sg13_lv_nmos w=100u l=0.13u ng=20
+XMIP5 INP IN5 LP5 VSS sg13_lv_nmos w=100u l=0.13u ng=4
+XMIN5 INN IN5 LN5 VSS sg13_lv_nmos w=100u l=0.13u ng=4
 XCUP5 RP5 LP5 cap_cmim w=12.86u l=12.86u
 XCUN5 RN5 LN5 cap_cmim w=12.86u l=12.86u
 XMBP5 RP5 BP5 RN5 VSS sg13_lv_nmos w=20u l=0.13u ng=4
@@ -93,8 +94,8 @@ XMTP5 RP5 XB SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN5 RN5 XB SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * ---- unit 6 (set B) --------------------------------------------------
-XMIP6 INP IN6 LP6 VSS sg13_lv_nmos w=100u l=0.13u ng=20
-XMIN6 INN IN6 LN6 VSS sg13_lv_nmos w=100u l=0.13u ng=20
+XMIP6 INP IN6 LP6 VSS sg13_lv_nmos w=100u l=0.13u ng=4
+XMIN6 INN IN6 LN6 VSS sg13_lv_nmos w=100u l=0.13u ng=4
 XCUP6 RP6 LP6 cap_cmim w=12.86u l=12.86u
 XCUN6 RN6 LN6 cap_cmim w=12.86u l=12.86u
 XMBP6 RP6 BP6 RN6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
@@ -106,8 +107,8 @@ XMTP6 RP6 XB SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMTN6 RN6 XB SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * ---- unit 7 (set B) --------------------------------------------------
-XMIP7 INP IN7 LP7 VSS sg13_lv_nmos w=100u l=0.13u ng=20
-XMIN7 INN IN7 LN7 VSS sg13_lv_nmos w=100u l=0.13u ng=20
+XMIP7 INP IN7 LP7 VSS sg13_lv_nmos w=100u l=0.13u ng=4
+XMIN7 INN IN7 LN7 VSS sg13_lv_nmos w=100u l=0.13u ng=4
 XCUP7 RP7 LP7 cap_cmim w=12.86u l=12.86u
 XCUN7 RN7 LN7 cap_cmim w=12.86u l=12.86u
 XMBP7 RP7 BP7 RN7 VSS sg13_lv_nmos w=20u l=0.13u ng=4

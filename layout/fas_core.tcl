@@ -1,0 +1,282 @@
+# ==========================================================================
+# fas_core.tcl : sampler core layout from the kit's device generators
+# ==========================================================================
+# make layout runs it in Magic with the kit's magicrc, from the project root.
+
+# ---- floor plan ------------------------------------------------------------------
+# One capacitor row a side, P above the axis y = 0 and N mirrored below it, each
+# row in its own ring of dummies. Each unit owns one 16 um column: its switches on
+# the right plates sit in the centre strip, those on the left plates at the top
+# (P) and bottom (N) edges, so input and SUM wiring never share a region. Gate
+# ports enter every column at the bottom edge at the same place.
+set pitch 16.0
+set columns {B4 A0 B6 A2 F F F F A3 B7 A1 B5}
+set cap_y {22.5 38.5 54.5}
+set strip_x [expr {-7.5 * $pitch}]
+set strip_end [expr {7.5 * $pitch}]
+
+# ---- helpers ---------------------------------------------------------------------
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# A wire of width w along x (at y) or along y (at x), its ends w/2 past the points
+# given so that a via at either end lies wholly inside it.
+proc hwire {layer y x1 x2 {w 0.3}} {
+    set e [expr {($x2 > $x1 ? 1 : -1) * $w/2}]
+    rect $layer [expr {$x1 - $e}] [expr {$y - $w/2}] [expr {$x2 + $e}] [expr {$y + $w/2}]
+}
+proc vwire {layer x y1 y2 {w 0.3}} {
+    set e [expr {($y2 > $y1 ? 1 : -1) * $w/2}]
+    rect $layer [expr {$x - $w/2}] [expr {$y1 - $e}] [expr {$x + $w/2}] [expr {$y2 + $e}]
+}
+
+# A square contact of side s centred at (x, y).
+proc cut {type x y {s 0.2}} {rect $type [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}]}
+
+# Vias from metal n up to metal m at (x, y), with the pads each cut needs.
+proc stack {x y from to} {
+    foreach level [lrange {1 2 3 4 5 6} [expr {$from - 1}] [expr {$to - 2}]] {
+        switch $level {
+            5 {cut m5 $x $y 0.62; cut m6 $x $y 1.64; cut via5 $x $y 0.62}
+            6 {cut m6 $x $y 1.9; cut m7 $x $y 2.0; cut via6 $x $y 1.9}
+            default {cut m$level $x $y 0.4; cut m[expr {$level + 1}] $x $y 0.4; cut via$level $x $y}
+        }
+    }
+}
+
+# Place a generated cell centred at (x, y), in the one orientation of every device.
+proc place {cell x y} {
+    box values [expr {$x - [dict get $::size $cell w]/2}] [expr {$y - [dict get $::size $cell h]/2}] $x $y
+    getcell $cell
+}
+
+proc label_at {text layer x y} {
+    box values [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $text c $layer
+    port make
+}
+
+# ---- device cells --------------------------------------------------------------------
+set size {}
+foreach {name parameters} {
+    cap    {cap_cmim w 12.86 l 12.86}
+    input  {sg13_lv_nmos w 25 l 0.13 nf 4 guard 0 conn_gates 1 viasrc 0 viadrn 0 diffcov 50}
+    five2  {sg13_lv_nmos w 5 l 0.13 nf 2 guard 0 conn_gates 1}
+    five4  {sg13_lv_nmos w 5 l 0.13 nf 4 guard 0 conn_gates 1}
+    one    {sg13_lv_nmos w 1 l 0.13 nf 1 guard 0}
+} {
+    set cell [magic::gencell_makecell sg13g2::[lindex $parameters 0] {*}[lrange $parameters 1 end]]
+    set $name $cell
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    dict set size $cell w [expr {$x2 - $x1}]
+    dict set size $cell h [expr {$y2 - $y1}]
+}
+cellname create fas_core
+load fas_core
+box values 0 0 0 0
+
+# Source and drain strips of a device of nf fingers centred at x: D (even) or S (odd).
+proc strips {x nf which} {
+    set found {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {($i % 2 == 0) == ($which eq "D")} {lappend found [expr {$x + ($i - $nf/2.0) * 0.51}]}
+    }
+    return $found
+}
+
+# An M3 strap at y joining the D or S strips of a device, one via2 on each.
+proc strap {x y nf which x1 x2 {w 0.3}} {
+    hwire m3 $y $x1 $x2 $w
+    foreach sx [strips $x $nf $which] {cut via2 $sx $y}
+}
+
+# ---- capacitor rows and their dummy rings ------------------------------------------------
+# Dummy plates are joined round each ring on Metal5 and TopMetal1 and tied to VSS
+# at the ring's corner, left of column 0.
+proc column_x {index} {expr {($index - 6.5) * $::pitch}}
+
+foreach side {1 -1} {
+    for {set row 0} {$row < 3} {incr row} {
+        set y [expr {$side * [lindex $cap_y $row]}]
+        for {set index 0} {$index < 14} {incr index} {
+            set x [column_x $index]
+            place $cap $x $y
+            if {$row != 1 && $index < 13} {
+                rect m5 [expr {$x + 6.9}] [expr {$y - 1}] [expr {$x + 9.1}] [expr {$y + 1}]
+                rect m6 [expr {$x + 6.1}] [expr {$y - 0.82}] [expr {$x + 9.9}] [expr {$y + 0.82}]
+            }
+            if {($index == 0 || $index == 13) && $row < 2} {
+                set next [expr {$side * [lindex $cap_y [expr {$row + 1}]]}]
+                rect m5 [expr {$x - 1}] [expr {$y + $side * 6.9}] [expr {$x + 1}] [expr {$next - $side * 6.9}]
+                rect m6 [expr {$x - 0.82}] [expr {$y + $side * 6.1}] [expr {$x + 0.82}] [expr {$next - $side * 6.1}]
+            }
+        }
+    }
+    set y [expr {$side * [lindex $cap_y 0]}]
+    set x [expr {[column_x 0] - 12}]
+    rect m5 $x [expr {$y - 1}] [expr {[column_x 0] - 6.9}] [expr {$y + 1}]
+    rect m6 $x [expr {$y - 0.82}] [expr {[column_x 0] - 6.1}] [expr {$y + 0.82}]
+    box values [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    sg13g2::subconn_draw
+    stack $x $y 1 6
+}
+
+# ---- buses ---------------------------------------------------------------------------------
+# Centre strip (y in the P half, mirrored for N): SUM, the transfer phases, the
+# reset, VCMI and OUT. Edges: INP/INN and VCMI. Substrate ties along each zone.
+set bus {sum 7.7 xa 10.0 xb 10.6 rcf 11.2 vcmi 11.8 out 12.4}
+foreach side {1 -1} {
+    foreach {name y} $bus {hwire m3 [expr {$side * $y}] $strip_x $strip_end}
+    hwire m3 [expr {$side * 80.5}] $strip_x $strip_end
+    hwire m3 [expr {$side * 69.92}] $strip_x $strip_end
+    foreach y {15.0 63.0 91.5} {
+        set y [expr {$side * $y}]
+        box values $strip_x [expr {$y - 0.2}] $strip_end [expr {$y + 0.2}]
+        sg13g2::subconn_draw
+    }
+}
+set x [expr {$strip_x + 1}]
+vwire m4 $x -69.92 69.92
+foreach y {69.92 11.8 -11.8 -69.92} {cut via3 $x $y}
+foreach {name y} {xa 10.0 xb 10.6 rcf 11.2} {
+    set x [expr {$x + 1}]
+    vwire m4 $x -$y $y
+    cut via3 $x $y
+    cut via3 $x -$y
+}
+
+# ---- unit and feedback columns ---------------------------------------------------------
+foreach token $columns position {0 1 2 3 4 5 6 7 8 9 10 11} {
+    set xc [column_x [expr {$position + 1}]]
+    set feedback [expr {$token eq "F"}]
+    set set [string index $token 0]
+    set unit [string index $token 1]
+    foreach side {1 -1} {
+        # right plate (SUM for Cf) on TopMetal2 over the inner dummy to the strip
+        cut via6 $xc [expr {$side * 34.0}] 1.9
+        vwire m7 $xc [expr {$side * 13.5}] [expr {$side * 34.0}] 2.0
+        stack $xc [expr {$side * 13.5}] 4 7
+        if {$feedback} {
+            vwire m4 $xc [expr {$side * 13.5}] [expr {$side * 7.7}]
+            cut via3 $xc [expr {$side * 7.7}]
+            # bottom plate (OUT) on Metal4 under the inner dummy
+            rect m5 [expr {$xc + 3.7}] [expr {$side * 30.3}] [expr {$xc + 4.3}] [expr {$side * 31.6}]
+            cut via4 [expr {$xc + 4}] [expr {$side * 30.55}]
+            vwire m4 [expr {$xc + 4}] [expr {$side * 30.55}] [expr {$side * 12.4}]
+            cut via3 [expr {$xc + 4}] [expr {$side * 12.4}]
+            continue
+        }
+
+        # left plate on Metal4 under the outer dummy to the edge zone
+        rect m5 [expr {$xc - 0.3}] [expr {$side * 45.4}] [expr {$xc + 0.3}] [expr {$side * 46.7}]
+        cut via4 $xc [expr {$side * 46.45}]
+        vwire m4 $xc [expr {$side * 46.45}] [expr {$side * 74.5}]
+        cut via3 $xc [expr {$side * 67.52}]
+
+        # input switch: S on INP/INN, D on the left plate. Its strips are Metal1
+        # alone over half the finger: the S and D strips of four 25 um fingers
+        # would otherwise couple the input to the held left plate by 30 fF.
+        set x [expr {$xc - 2}]
+        place $input $x [expr {$side * 77.5}]
+        hwire m2 [expr {$side * 80.5}] [expr {$x - 1.1}] [expr {$x + 1.1}]
+        foreach sx [strips $x 4 S] {cut via1 $sx [expr {$side * 80.5}]}
+        cut via2 $x [expr {$side * 80.5}]
+        hwire m2 [expr {$side * 74.5}] [expr {$x - 1.1}] $xc
+        foreach sx [strips $x 4 D] {cut via1 $sx [expr {$side * 74.5}]}
+        stack $xc [expr {$side * 74.5}] 2 4
+        hwire m2 [expr {$side * 64.78}] [expr {$xc - 6.4}] [expr {$x - 0.9}] 0.2
+
+        # left-plate hold: S on the left plate, D on VCMI
+        set x [expr {$xc + 3}]
+        place $five2 $x [expr {$side * 68.72}]
+        strap $x [expr {$side * 67.52}] 2 S $xc [expr {$x + 0.7}]
+        strap $x [expr {$side * 69.92}] 2 D [expr {$x - 0.7}] [expr {$x + 0.7}]
+        hwire m3 [expr {$side * 66.0}] [expr {$xc - 7.15}] [expr {$x + 0.2}]
+        cut via2 [expr {$xc - 7}] [expr {$side * 66.0}]
+        cut via2 $x [expr {$side * 66.0}]
+
+        # transfer: S on the right plate, D on SUM, gate on its set's phase
+        set x [expr {$xc - 3}]
+        place $five2 $x [expr {$side * 6.5}]
+        strap $x [expr {$side * 5.3}] 2 S [expr {$x - 0.2}] [expr {$xc + 2.855}] 0.2
+        strap $x [expr {$side * 7.7}] 2 D [expr {$x - 0.7}] [expr {$x + 0.7}]
+        set phase [dict get $bus [string tolower x$set]]
+        rect m2 [expr {$x - 0.36}] [expr {$side * 9.12}] [expr {$x + 0.36}] [expr {$side * ($phase + 0.36)}]
+        cut via2 $x [expr {$side * $phase}]
+
+        # common-mode switch: S on the right plate, D on VCMI
+        set x [expr {$xc + 2.5}]
+        place $one $x [expr {$side * 5.095}]
+        cut via2 [expr {$x + 0.255}] [expr {$side * 5.3}]
+        cut via2 [expr {$x - 0.255}] [expr {$side * 4.89}]
+        hwire m3 [expr {$side * 4.89}] [expr {$x - 0.3}] [expr {$x + 1.25}] 0.2
+        rect m2 [expr {$x - 0.1}] [expr {$side * 5.67}] [expr {$x + 0.1}] [expr {$side * 6.5}]
+        cut via3 [expr {$x + 1.1}] [expr {$side * 4.89}]
+        vwire m4 [expr {$x + 1.1}] [expr {$side * 4.89}] [expr {$side * 11.8}]
+        cut via3 [expr {$x + 1.1}] [expr {$side * 11.8}]
+        hwire m2 [expr {$side * 4.375}] $x [expr {$xc + 6.1}] 0.2
+
+        # right plate from the strip's stack to the transfer and CM switches
+        vwire m4 $xc [expr {$side * 13.5}] [expr {$side * 5.3}]
+        cut via3 $xc [expr {$side * 5.3}]
+        vwire m3 [expr {$xc - 1.5}] [expr {$side * 1.2}] [expr {$side * 5.3}]
+    }
+
+    # bottom-plate switch between the P and N right plates, on the axis
+    if {!$feedback} {
+        place $five4 $xc 0
+        strap $xc 1.2 4 S [expr {$xc - 1.65}] [expr {$xc + 1.3}]
+        strap $xc -1.2 4 D [expr {$xc - 1.65}] [expr {$xc + 1.3}]
+        hwire m2 -2.72 [expr {$xc + 0.9}] [expr {$xc + 6.1}] 0.2
+
+        # gate ports at the bottom edge, the same three wires in every column
+        vwire m2 [expr {$xc - 6.4}] -92.85 64.78
+        vwire m2 [expr {$xc - 7}] -92.85 66.0
+        vwire m2 [expr {$xc + 6}] -92.85 4.375
+        label_at IN$unit m2 [expr {$xc - 6.4}] -92.8
+        label_at HOLD$unit m2 [expr {$xc - 7}] -92.8
+        label_at BP$unit m2 [expr {$xc + 6}] -92.8
+        label_at RP$unit m3 [expr {$xc - 1.5}] 3.0
+        label_at RN$unit m3 [expr {$xc - 1.5}] -3.0
+        label_at LP$unit m2 [expr {$xc - 1}] 74.5
+        label_at LN$unit m2 [expr {$xc - 1}] -74.5
+    }
+}
+
+# ---- SUM reset, in a feedback column ------------------------------------------------------
+set xc [expr {[column_x 6] - 3}]
+foreach side {1 -1} {
+    place $five2 $xc [expr {$side * 6.5}]
+    strap $xc [expr {$side * 5.3}] 2 S [expr {$xc - 0.2}] [expr {$xc + 1.65}]
+    strap $xc [expr {$side * 7.7}] 2 D [expr {$xc - 0.7}] [expr {$xc + 0.7}]
+    cut via3 [expr {$xc + 1.5}] [expr {$side * 5.3}]
+    vwire m4 [expr {$xc + 1.5}] [expr {$side * 5.3}] [expr {$side * 11.8}]
+    cut via3 [expr {$xc + 1.5}] [expr {$side * 11.8}]
+    rect m2 [expr {$xc - 0.36}] [expr {$side * 9.12}] [expr {$xc + 0.36}] [expr {$side * 11.56}]
+    cut via2 $xc [expr {$side * 11.2}]
+}
+
+# ---- ports -----------------------------------------------------------------------------------
+set left [expr {$strip_x + 0.3}]
+set right [expr {$strip_end - 0.3}]
+label_at INP m3 $left 80.5
+label_at INN m3 $left -80.5
+label_at VCMI m3 $left 11.8
+label_at XA m3 $left 10.0
+label_at XB m3 $left 10.6
+label_at RCF m3 $left 11.2
+label_at SUMP m3 $right 7.7
+label_at SUMN m3 $right -7.7
+label_at OUTP m3 $right 12.4
+label_at OUTN m3 $right -12.4
+label_at VSS m1 $left 15.0
+
+# ---- output -------------------------------------------------------------------------------
+select top cell
+puts "fas_core: [box values] um"
+gds write build/layout/fas_core.gds
+quit -noprompt

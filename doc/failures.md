@@ -115,3 +115,14 @@ the bias chokes with the SUM capacitance (~3 kHz) the loop opens and the noise r
 integral picked it up. Fix: the bench sums the output density only at the aliases of 1 MHz at
 50 MS/s (1, 49, 51, 99, 101 MHz and up to 10 GHz), which is the folded density the sampled
 output sees; typical is 57.7 nV/rtHz, ff at 125 C 73.5 nV/rtHz.
+
+## 16. Input coupled to the held left plates by the input switches' strips
+
+The first extracted core gave 32.0 dB of core rejection at tt against 35.5 dB for the
+schematic (bench core, nominal). Each input switch had 30 fF between INP and its left plate:
+the Metal1 and Metal2 source and drain strips of its four 25 um fingers run side by side at
+0.25 um. During a transfer the left plates are held on VCMI only through the hold switches
+(up to 450 ohm), so the running input moved them, and through Cu the SUM node: with the tone
+stopped after the sample, each unit's gain at 250.78 MHz moved by about 0.003, 1.2 % of itself.
+Fix: the input switches carry Metal1 strips alone, over half of each finger, joined by Metal2
+straps; the coupling fell to 7.6 fF and the extracted core gave 34.5 dB.
