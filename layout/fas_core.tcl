@@ -126,9 +126,11 @@ foreach side {1 -1} {
 }
 
 # ---- buses ---------------------------------------------------------------------------------
-# Centre strip (y in the P half, mirrored for N): SUM, the transfer phases, the
-# reset, VCMI and OUT. Edges: INP/INN and VCMI. Substrate ties along each zone.
-set bus {sum 7.7 xa 10.0 xb 10.6 rcf 11.2 vcmi 11.8 out 12.4}
+# Centre strip (y in the P half, mirrored for N): SUM, VCMI, the transfer
+# phases, the reset and OUT. VCMI lies between SUM and the phases, so XA and XB
+# couple alike into SUM. Edges: INP/INN and VCMI. Substrate ties along each zone.
+set bus {sum 7.7 vcmi 10.0 xa 10.6 xb 11.2 rcf 11.8 out 12.4}
+dict for {name y} $bus {set $name $y}
 foreach side {1 -1} {
     foreach {name y} $bus {hwire m3 [expr {$side * $y}] $strip_x $strip_end}
     hwire m3 [expr {$side * 80.5}] $strip_x $strip_end
@@ -141,8 +143,8 @@ foreach side {1 -1} {
 }
 set x [expr {$strip_x + 1}]
 vwire m4 $x -69.92 69.92
-foreach y {69.92 11.8 -11.8 -69.92} {cut via3 $x $y}
-foreach {name y} {xa 10.0 xb 10.6 rcf 11.2} {
+foreach y [list 69.92 $vcmi -$vcmi -69.92] {cut via3 $x $y}
+foreach y [list $xa $xb $rcf] {
     set x [expr {$x + 1}]
     vwire m4 $x -$y $y
     cut via3 $x $y
@@ -161,13 +163,13 @@ foreach token $columns position {0 1 2 3 4 5 6 7 8 9 10 11} {
         vwire m7 $xc [expr {$side * 13.5}] [expr {$side * 34.0}] 2.0
         stack $xc [expr {$side * 13.5}] 4 7
         if {$feedback} {
-            vwire m4 $xc [expr {$side * 13.5}] [expr {$side * 7.7}]
-            cut via3 $xc [expr {$side * 7.7}]
+            vwire m4 $xc [expr {$side * 13.5}] [expr {$side * $sum}]
+            cut via3 $xc [expr {$side * $sum}]
             # bottom plate (OUT) on Metal4 under the inner dummy
             rect m5 [expr {$xc + 3.7}] [expr {$side * 30.3}] [expr {$xc + 4.3}] [expr {$side * 31.6}]
             cut via4 [expr {$xc + 4}] [expr {$side * 30.55}]
-            vwire m4 [expr {$xc + 4}] [expr {$side * 30.55}] [expr {$side * 12.4}]
-            cut via3 [expr {$xc + 4}] [expr {$side * 12.4}]
+            vwire m4 [expr {$xc + 4}] [expr {$side * 30.55}] [expr {$side * $out}]
+            cut via3 [expr {$xc + 4}] [expr {$side * $out}]
             continue
         }
 
@@ -203,7 +205,7 @@ foreach token $columns position {0 1 2 3 4 5 6 7 8 9 10 11} {
         set x [expr {$xc - 3}]
         place $five2 $x [expr {$side * 6.5}]
         strap $x [expr {$side * 5.3}] 2 S [expr {$x - 0.2}] [expr {$xc + 2.855}] 0.2
-        strap $x [expr {$side * 7.7}] 2 D [expr {$x - 0.7}] [expr {$x + 0.7}]
+        strap $x [expr {$side * $sum}] 2 D [expr {$x - 0.7}] [expr {$x + 0.7}]
         set phase [dict get $bus [string tolower x$set]]
         rect m2 [expr {$x - 0.36}] [expr {$side * 9.12}] [expr {$x + 0.36}] [expr {$side * ($phase + 0.36)}]
         cut via2 $x [expr {$side * $phase}]
@@ -216,8 +218,8 @@ foreach token $columns position {0 1 2 3 4 5 6 7 8 9 10 11} {
         hwire m3 [expr {$side * 4.89}] [expr {$x - 0.3}] [expr {$x + 1.25}] 0.2
         rect m2 [expr {$x - 0.1}] [expr {$side * 5.67}] [expr {$x + 0.1}] [expr {$side * 6.5}]
         cut via3 [expr {$x + 1.1}] [expr {$side * 4.89}]
-        vwire m4 [expr {$x + 1.1}] [expr {$side * 4.89}] [expr {$side * 11.8}]
-        cut via3 [expr {$x + 1.1}] [expr {$side * 11.8}]
+        vwire m4 [expr {$x + 1.1}] [expr {$side * 4.89}] [expr {$side * $vcmi}]
+        cut via3 [expr {$x + 1.1}] [expr {$side * $vcmi}]
         hwire m2 [expr {$side * 4.375}] $x [expr {$xc + 6.1}] 0.2
 
         # right plate from the strip's stack to the transfer and CM switches
@@ -247,17 +249,27 @@ foreach token $columns position {0 1 2 3 4 5 6 7 8 9 10 11} {
     }
 }
 
+# ---- gate tracks of the columns without a unit, tied to VSS ----------------------------
+# so that every unit's gate wires have the same neighbours
+foreach index {0 5 6 7 8 13} {
+    set xc [column_x $index]
+    foreach x [list [expr {$xc - 6.4}] [expr {$xc - 7}] [expr {$xc + 6}]] top {64.78 66.0 4.375} {
+        vwire m2 $x -92.85 $top
+        cut via1 $x -91.5
+    }
+}
+
 # ---- SUM reset, in a feedback column ------------------------------------------------------
 set xc [expr {[column_x 6] - 3}]
 foreach side {1 -1} {
     place $five2 $xc [expr {$side * 6.5}]
     strap $xc [expr {$side * 5.3}] 2 S [expr {$xc - 0.2}] [expr {$xc + 1.65}]
-    strap $xc [expr {$side * 7.7}] 2 D [expr {$xc - 0.7}] [expr {$xc + 0.7}]
+    strap $xc [expr {$side * $sum}] 2 D [expr {$xc - 0.7}] [expr {$xc + 0.7}]
     cut via3 [expr {$xc + 1.5}] [expr {$side * 5.3}]
-    vwire m4 [expr {$xc + 1.5}] [expr {$side * 5.3}] [expr {$side * 11.8}]
-    cut via3 [expr {$xc + 1.5}] [expr {$side * 11.8}]
-    rect m2 [expr {$xc - 0.36}] [expr {$side * 9.12}] [expr {$xc + 0.36}] [expr {$side * 11.56}]
-    cut via2 $xc [expr {$side * 11.2}]
+    vwire m4 [expr {$xc + 1.5}] [expr {$side * 5.3}] [expr {$side * $vcmi}]
+    cut via3 [expr {$xc + 1.5}] [expr {$side * $vcmi}]
+    rect m2 [expr {$xc - 0.36}] [expr {$side * 9.12}] [expr {$xc + 0.36}] [expr {$side * ($rcf + 0.36)}]
+    cut via2 $xc [expr {$side * $rcf}]
 }
 
 # ---- ports -----------------------------------------------------------------------------------
@@ -265,14 +277,14 @@ set left [expr {$strip_x + 0.3}]
 set right [expr {$strip_end - 0.3}]
 label_at INP m3 $left 80.5
 label_at INN m3 $left -80.5
-label_at VCMI m3 $left 11.8
-label_at XA m3 $left 10.0
-label_at XB m3 $left 10.6
-label_at RCF m3 $left 11.2
-label_at SUMP m3 $right 7.7
-label_at SUMN m3 $right -7.7
-label_at OUTP m3 $right 12.4
-label_at OUTN m3 $right -12.4
+label_at VCMI m3 $left $vcmi
+label_at XA m3 $left $xa
+label_at XB m3 $left $xb
+label_at RCF m3 $left $rcf
+label_at SUMP m3 $right $sum
+label_at SUMN m3 $right -$sum
+label_at OUTP m3 $right $out
+label_at OUTN m3 $right -$out
 label_at VSS m1 $left 15.0
 
 # ---- output -------------------------------------------------------------------------------
