@@ -41,14 +41,16 @@ XBIAS IREF VBP VBPC VBNC VBN VBREF VCMI VCMO VDDA VSS fas_bias
 XSHORT OUTP OUTN RCF VDDD VSS fas_bsw
 
 * ==========================================================================
-* estimated wire loads (until the core is drawn and extracted)
+* estimated wire loads outside the core
 * ==========================================================================
-* input tree: pin to eight unit input switches, per side
-CWINP INP VSS 150f
-CWINN INN VSS 150f
-* SUM nodes: transfer switches, unit right plates, Cf, reset and OTA input
-CWSUMP SUMP VSS 60f
-CWSUMN SUMN VSS 60f
+* The drawn core carries its own input tree, SUM and output wiring and the
+* gate lines inside it; what remains are the wires between the blocks
+* pins to the core's input edge
+CWINP INP VSS 20f
+CWINN INN VSS 20f
+* core edge to the OTA inputs
+CWSUMP SUMP VSS 10f
+CWSUMN SUMN VSS 10f
 * CLKI star: equal branches of ~200 um
 RWCK0 CLKI CLKI0 15
 RWCK1 CLKI CLKI1 15
@@ -66,35 +68,35 @@ CWCK4 CLKI4 VSS 20f
 CWCK5 CLKI5 VSS 20f
 CWCK6 CLKI6 VSS 20f
 CWCK7 CLKI7 VSS 20f
-* switch gate lines: driver to unit
-CWBP0 BP0 VSS 10f
-CWBP1 BP1 VSS 10f
-CWBP2 BP2 VSS 10f
-CWBP3 BP3 VSS 10f
-CWBP4 BP4 VSS 10f
-CWBP5 BP5 VSS 10f
-CWBP6 BP6 VSS 10f
-CWBP7 BP7 VSS 10f
-CWIN0 IN0 VSS 20f
-CWIN1 IN1 VSS 20f
-CWIN2 IN2 VSS 20f
-CWIN3 IN3 VSS 20f
-CWIN4 IN4 VSS 20f
-CWIN5 IN5 VSS 20f
-CWIN6 IN6 VSS 20f
-CWIN7 IN7 VSS 20f
-CWHOLD0 HOLD0 VSS 10f
-CWHOLD1 HOLD1 VSS 10f
-CWHOLD2 HOLD2 VSS 10f
-CWHOLD3 HOLD3 VSS 10f
-CWHOLD4 HOLD4 VSS 10f
-CWHOLD5 HOLD5 VSS 10f
-CWHOLD6 HOLD6 VSS 10f
-CWHOLD7 HOLD7 VSS 10f
-CWXA XA VSS 50f
-CWXB XB VSS 50f
-CWRCF RCF VSS 40f
-* outputs: OTA to Cf, the short and the CMFB
+* switch gate lines: driver to the core's edge
+CWBP0 BP0 VSS 5f
+CWBP1 BP1 VSS 5f
+CWBP2 BP2 VSS 5f
+CWBP3 BP3 VSS 5f
+CWBP4 BP4 VSS 5f
+CWBP5 BP5 VSS 5f
+CWBP6 BP6 VSS 5f
+CWBP7 BP7 VSS 5f
+CWIN0 IN0 VSS 5f
+CWIN1 IN1 VSS 5f
+CWIN2 IN2 VSS 5f
+CWIN3 IN3 VSS 5f
+CWIN4 IN4 VSS 5f
+CWIN5 IN5 VSS 5f
+CWIN6 IN6 VSS 5f
+CWIN7 IN7 VSS 5f
+CWHOLD0 HOLD0 VSS 5f
+CWHOLD1 HOLD1 VSS 5f
+CWHOLD2 HOLD2 VSS 5f
+CWHOLD3 HOLD3 VSS 5f
+CWHOLD4 HOLD4 VSS 5f
+CWHOLD5 HOLD5 VSS 5f
+CWHOLD6 HOLD6 VSS 5f
+CWHOLD7 HOLD7 VSS 5f
+CWXA XA VSS 20f
+CWXB XB VSS 20f
+CWRCF RCF VSS 20f
+* outputs: core edge to the OTA, the short and the CMFB
 CWOUTP OUTP VSS 30f
 CWOUTN OUTN VSS 30f
 
