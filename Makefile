@@ -7,7 +7,7 @@ LAYOUT  := build/layout/fas_core.gds
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout sim test abtest frame tolerance clean
+.PHONY: all rtl layout sim test abtest frame reset tolerance clean
 
 all: rtl
 
@@ -38,7 +38,7 @@ test: rtl layout
 	tclsh scripts/test.tcl
 
 # ---- whole-circuit runs outside CI, recorded in runs/ (CORNERS=tt,ss SAMPLES=0 narrow them) ---
-abtest frame: rtl layout
+abtest frame reset: rtl layout
 	tclsh scripts/long.tcl $@ "$(CORNERS)" "$(SAMPLES)"
 
 # ---- a whole-circuit bench against a reltol 1e-4 run (BENCH=conv CORNER=tt) -----------

@@ -8,7 +8,7 @@
 * that samples next is tracking, so no output mixes two tones.
 
 .include whole_circuit.sp
-.param vdd=1.2 vddd=1.2 ain=0.1
+.param vdd=1.2 vddd=1.2 rst_again=10u ain=0.1
 .param f1=200.78125meg f2=250.78125meg f3=300.78125meg
 .param change2=1467.5n change3=2747.5n
 

@@ -4,7 +4,7 @@
 * ==========================================================================
 
 .include whole_circuit.sp
-.param vdd=1.2 vddd=1.2
+.param vdd=1.2 vddd=1.2 rst_again=10u
 .param fin=200.78125meg ain=0.1
 
 * ---- input: CM 0.25 V, 0.4 Vpp differential --------------------------------------

@@ -30,7 +30,10 @@ VCK SCLK 0 pulse(0 {vddd} 0 50p 50p 2.45n 5n)
 RCK SCLK CLK 50
 
 * ---- reset released at 20 ns ------------------------------------------------------
-VRST RST_N 0 pwl(0 0 20n 0 20.05n {vddd})
+* asserted again for 30 ns at rst_again, which a deck sets past its end unless
+* it tests a restart
+VRST RST_N 0 pwl(0 0 20n 0 20.05n {vddd} {rst_again} {vddd} {rst_again + 50p} 0
++ {rst_again + 30n} 0 {rst_again + 30.05n} {vddd})
 
 * ---- input legs: 25 ohm each from the source nodes SINP, SINN -----------------------
 RSP SINP INP 25

@@ -10,12 +10,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 lassign $argv bench corners samples
-if {$bench ni {abtest frame}} {
-    puts stderr "usage: tclsh scripts/long.tcl abtest|frame ?CORNER,CORNER? ?SAMPLES?"
+if {$bench ni {abtest frame reset}} {
+    puts stderr "usage: tclsh scripts/long.tcl abtest|frame|reset ?CORNER,CORNER? ?SAMPLES?"
     exit 2
 }
 # the frame run has no row to name its corners
 if {$bench eq "frame" && $corners eq ""} {set corners ss,ff}
+if {$bench eq "reset" && $corners eq ""} {set corners tt}
 set command [list signoff sim benches/long.toml $bench --out build/long/$bench -j 8]
 if {$corners ne ""} {lappend command --corner $corners}
 if {$samples ne ""} {lappend command --samples $samples}

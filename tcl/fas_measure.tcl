@@ -12,7 +12,7 @@ package provide fas_measure 1.0
 
 namespace eval fas_measure {
     namespace export read_wrdata crossings value_at sample_record pulses_before check_record \
-        release_time startup_time settled_start mean_over run_cost cost_lines \
+        release_time after_time startup_time settled_start mean_over run_cost cost_lines \
         dft bin_power sndr_db sfdr_db complex_gain spur_dbc ab_spur_prediction \
         prediction_error settling_time phase_margin noise_density
 
@@ -578,6 +578,19 @@ proc fas_measure::release_time {data vddd} {
         error "record refused: RST_N falls again after its release at [ns $release]"
     }
     return $release
+}
+
+# A record cut to its part from start on: every vector of data where time >= start.
+proc fas_measure::after_time {data start} {
+    if {![dict exists $data time]} {error "after_time: no vector time"}
+    require_numbers after_time [list $start]
+    set times [dict get $data time]
+    set first [lsearch -sorted -increasing -real -bisect $times $start]
+    if {$first < 0 || [lindex $times $first] < $start} {incr first}
+    if {$first > [llength $times] - 2} {
+        error "after_time: fewer than two points from [ns $start] on"
+    }
+    dict map {name values} $data {lrange $values $first end}
 }
 
 # Start-up from release to the first output from which every output lies within tolerance

@@ -73,6 +73,36 @@ test release-2.5 {garbled vddd} -body {
     release_time $good high
 } -returnCodes error -match glob -result {release_time: not a list of finite numbers*}
 
+# ---- a record cut after a time ------------------------------------------------------
+
+test after-1.1 {every vector keeps the points from the start on} -body {
+    set data [dict create time {0 1 2 3 4} a {10 11 12 13 14} b {20 21 22 23 24}]
+    after_time $data 2
+} -result {time {2 3 4} a {12 13 14} b {22 23 24}}
+
+test after-1.2 {a start between points keeps the later one} -body {
+    dict get [after_time [dict create time {0 1 2 3 4} a {10 11 12 13 14}] 1.5] a
+} -result {12 13 14}
+
+test after-1.3 {RST_N asserted again: the cut record has one release, the second} -body {
+    set rstn [lmap time [dict get $good time] {
+        expr {($time > 20e-9 && $time < 100e-9) || $time > 120e-9 ? 1.2 : 0.0}
+    }]
+    release_time [after_time [dict replace $good rstn $rstn] 100e-9] 1.2
+} -match within -result {120e-9 1e-15}
+
+test after-2.1 {no time vector} -body {
+    after_time [dict create a {1 2 3}] 1
+} -returnCodes error -result {after_time: no vector time}
+
+test after-2.2 {a start past the record} -body {
+    after_time [dict create time {0 1e-9 2e-9} a {1 2 3}] 1.5e-9
+} -returnCodes error -result {after_time: fewer than two points from 1.500 ns on}
+
+test after-2.3 {a garbled start} -body {
+    after_time [dict create time {0 1 2} a {1 2 3}] late
+} -returnCodes error -match glob -result {after_time: not a list of finite numbers*}
+
 # ---- start-up ----------------------------------------------------------------------
 
 # 20 mV decaying with 60 ns: the difference to 64 outputs later is 0.433 mV at
