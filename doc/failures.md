@@ -126,3 +126,17 @@ the Metal1 and Metal2 source and drain strips of its four 25 um fingers run side
 stopped after the sample, each unit's gain at 250.78 MHz moved by about 0.003, 1.2 % of itself.
 Fix: the input switches carry Metal1 strips alone, over half of each finger, joined by Metal2
 straps; the coupling fell to 7.6 fF and the extracted core gave 34.5 dB.
+
+## 17. Whole circuit slowed by the core's gate fingers
+
+With the extracted core in place of its schematic, the whole circuit grew from 362 to 468
+transistors, and a whole-circuit run slowed with them. Magic extracts every gate finger as its
+own device: the core's 74 transistors became 180 (four fingers in each input and bottom-plate
+switch, two in each hold, transfer and reset switch). Fix: every switch is drawn as one finger
+and each input switch as two of 50 um, at the same total widths, so the extracted core holds 90
+transistors. The input-to-left-plate coupling stayed at 7.5 fF a switch, since the source and
+drain strips still face each other over the same total width, and the extracted core gave 34.5
+to 34.8 dB of core rejection at tt (bench core, three samples). A single finger shares no
+source or drain strip, so each right plate now carries 10.5 um2 of junction against 6.0 and 7.5
+um2 (P and N) before. With VCMI at 0.15 V the held right plates fall below ground at ff, 125 C,
+and the core read 17.7 dB there against 20.0 dB before (bench core, nominal).
