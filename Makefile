@@ -7,7 +7,7 @@ LAYOUT  := build/layout/fas_core.gds
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout sim test abtest frame reset tolerance clean
+.PHONY: all rtl layout sim test abtest frame reset tolerance crossings clean
 
 all: rtl
 
@@ -44,6 +44,10 @@ abtest frame reset: rtl layout
 # ---- a whole-circuit bench against a reltol 1e-4 run (BENCH=conv CORNER=tt) -----------
 tolerance: rtl layout
 	tclsh scripts/tolerance.tcl $(BENCH) $(CORNER)
+
+# ---- each block's shortest bench at the crossing corners, recorded in runs/ --------------
+crossings: rtl layout
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -6,7 +6,8 @@ falsealias_sampler: design review
 ==============================
 
 The plan was reviewed before design by reviewers who had only the specification and the plan,
-and a second time later (cases R1 to R3). Each row gives the failing case as found, its
+the project added its own cases R1 to R3 and R12, and the first circuit that converted was
+reviewed again (R4 to R11). Each row gives the failing case as found, its
 severity, the fix, and the test or run that covers it. A run named here is in the README's
 table of results or in ``signoff/pending``.
 
@@ -107,3 +108,68 @@ table of results or in ``signoff/pending``.
        ends, at the start of the reset, so it loads the output for the whole transfer. The
        benches switch the load that way (``benches/next_stage.sp``).
      - conv, alias and abtest.
+   * - R4
+     - The bench's next stage shorted the output at the sampling edge: its reset switch closed
+       within 10 ps of its connect switch opening, and the figures were right only because the
+       output was read at the edge, before the dip.
+     - major
+     - The next stage breaks before make both ways (HOLD closes 0.5 ns after CONN opens, CONN
+       closes 100 ps after HOLD opens), and every whole-circuit bench reads the next stage's
+       own capacitors between the two.
+     - conv, alias and abtest take their figures from the held value; the measurement library's
+       tests hold a record whose held value differs from the edge value, and every refusal.
+   * - R5
+     - Start-up took 320 to 380 ns, and every record skipped 16 outputs for it.
+     - major
+     - A closed-loop common-mode preset while RST_N is low and in the first frame after it, VCMI
+       from a buffer, and the bias nodes brought up fast. Records start once the circuit has
+       settled: conv at its first settled output, alias and abtest 200 ns after the release.
+     - Row startup (conv.startup_ns) at every corner.
+   * - R6
+     - The replica loop that sets VBREF had no stability check.
+     - minor
+     - Its loop gain is measured with a Tian probe in the replica.
+     - Row replica_phase_margin (ota_ac.replica_pm_deg) at -40 and 125 C at every corner.
+   * - R7
+     - A preset that holds VCTRL at VBREF leaves the output common mode open-loop and 80 mV to
+       0.3 V off when it lets go.
+     - major
+     - The preset keeps the common-mode loop closed through a continuous-time sense of the
+       output common mode and releases it in a reset phase.
+     - Row startup at every corner; logic_bench's cases of power-up and RST_N asserted
+       mid-frame; the restart bench (RST_N asserted mid-run, ``make reset``, recorded in
+       ``runs/``).
+   * - R8
+     - A start-up figure against a fitted sine could not tell distortion from settling.
+     - major
+     - Each output is compared with the output one low-IF period (64 outputs) later.
+     - Row startup; the library's case of an exactly periodic record with HD3 at -50 dBc, which
+       reads settled from its first output, and one that settles late.
+   * - R9
+     - The sampler pushed about 10 uA of common-mode charge into VCMI and lifted it to 0.27 V.
+     - major
+     - VCMI comes from a buffer, and its level is the input common mode (0.25 V, see R12), so
+       the left-plate hold draws no common-mode charge.
+     - conv prints VCMI's and VCMO's means over its record; the OTA benches print theirs.
+   * - R10
+     - The cost budget asked for fewer transistors than the functions need.
+     - major
+     - The lever is points per edge and tolerances where the figures hold: conv and alias run
+       at their own truncation tolerances, checked against reltol 1e-4 runs, and the drawn
+       core has one or two fingers a device. The 15 M budget is not met (design failure N1).
+     - Each whole-circuit bench prints its iterations, time points, MOS count, CPU seconds and
+       device evaluations per microsecond; the README's cost section.
+   * - R11
+     - A tap-weight-only core row passes cores that fail rejection.
+     - minor
+     - core_rejection takes each unit's complex gain at 200.78 and 250.78 MHz with the input
+       running through the transfer.
+     - Row core_rejection on the extracted core; the layout fault (a unit's transfer switch on
+       the other set's phase), caught by lvs.
+   * - R12
+     - At ff, 125 C the held right plates sat at 2 VCMI - Vin, down to -0.12 V with VCMI at
+       0.15 V, and their off switches drained the samples: the drawn core's bench gave 19.4 dB
+       of rejection at ff.
+     - critical
+     - VCMI is the input common mode, 0.25 V, so the held right plates stay at 0.15 to 0.35 V.
+     - Bench core at ss and ff (recorded in ``runs/``); rejection_250 and rejection_300 at ff.

@@ -14,6 +14,9 @@ namespace eval own_spice {
         tt      {mos mos_tt res res_typ cap cap_typ vddd 1.2  temp 27}
         ss_cold {mos mos_ss res res_wcs cap cap_wcs vddd 1.08 temp -40}
         ss_hot  {mos mos_ss res res_wcs cap cap_wcs vddd 1.08 temp 125}
+        ff_low  {mos mos_ff res res_bcs cap cap_bcs vddd 1.08 temp 125}
+        ss_bcs  {mos mos_ss res res_bcs cap cap_bcs vddd 1.08 temp -40}
+        ff_wcs  {mos mos_ff res res_wcs cap cap_wcs vddd 1.32 temp 125}
     }
     variable timeout 300
 }

@@ -30,7 +30,9 @@ foreach {name figures reasons} [udrv_selftest::run] {
 }
 
 # ---- each corner: CLKI's falling edge, then the cases ------------------------------
-foreach corner {tt ss_cold} {
+# the crossings run other corners: tclsh tests/udrv/run_udrv.tcl ff_low ss_bcs
+set run_corners [expr {[llength $argv] ? $argv : {tt ss_cold}}]
+foreach corner $run_corners {
     set delay_error ""
     if {[catch {
         set dir [own_spice::scratch udrv/$corner.clkin]
