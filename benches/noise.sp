@@ -28,13 +28,19 @@ VXA xa 0 {vddd}
 VP1 p1 0 {vddd}
 VOFF off 0 0
 
+* ---- sampler's common-mode current into VCMI ---------------------------------
+* every left plate is held on VCMI through the transfer and the SUM reset
+* returns its charge there: on average 16 plates x 25 fC per 40 ns plus the
+* reset, about 10 uA into VCMI, taken here as a DC source
+ISMP vdda vcmi 10u
+
 * ---- circuit ----------------------------------------------------------------
 * the OTA's inverting input is on SUMP
-XBIAS iref vbp vbpc vbnc vbn vbref vcmi vcmo vdda 0 fas_bias
+XBIAS iref vbp vbpc vbnc vbn vbref vbref vcmi vcmi vcmo vdda 0 fas_bias
 XCORE inp inn sump sumn outp outn vcmi off off off off off off off off
 + off off off off off off off off xa xa xa xa off off off off xa off off 0 fas_core
 XOTA sumn sump outp outn vctrl vbp vbpc vbnc vbn vdda 0 fas_ota
-XCMFB outp outn vcmo vbref vctrl p1 off vddd 0 fas_cmfb
+XCMFB outp outn vcmo vbref vctrl p1 off off vbn vdda vddd 0 fas_cmfb
 XSHORT outp outn off vddd 0 fas_bsw
 CLP outp 0 0.3p
 CLN outn 0 0.3p
@@ -54,6 +60,9 @@ LSN sumn vcmi 1G
 LCT vctrl vset 1G
 VSET vset 0 0.4
 .options rshunt=1e12
+* the bias block's VCMI buffer and VBREF replica are local loops; at ss,
+* -40 C the operating point is found only from their levels
+.nodeset v(vcmi)=0.15 v(xbias.ag)=0.4 v(vbref)=0.5
 
 * ---- simulation temperature, for kT ------------------------------------------------
 BTEMP celsius 0 v = temper

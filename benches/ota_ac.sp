@@ -1,4 +1,4 @@
-* ota_ac : differential and common-mode loop gain in the transfer configuration
+* ota_ac : differential, common-mode, replica and VCMI loop gains
 * ==========================================================================
 * ota_ac.sp : loop gain and phase margins, Tian double injection
 * ==========================================================================
@@ -28,12 +28,18 @@ VXA xa 0 {vddd}
 VP1 p1 0 {vddd}
 VOFF off 0 0
 
+* ---- sampler's common-mode current into VCMI ---------------------------------
+* every left plate is held on VCMI through the transfer and the SUM reset
+* returns its charge there: on average 16 plates x 25 fC per 40 ns plus the
+* reset, about 10 uA into VCMI, taken here as a DC source
+ISMP vdda vcmi 10u
+
 * ---- circuit ----------------------------------------------------------------
-XBIAS iref vbp vbpc vbnc vbn vbref vcmi vcmo vdda 0 fas_bias
+XBIAS iref vbp vbpc vbnc vbn vbref vbreffb vcmi vcmifb vcmo vdda 0 fas_bias
 XCORE inp inn sump sumn outp outn vcmi off off off off off off off off
 + off off off off off off off off xa xa xa xa off off off off xa off off 0 fas_core
 XOTA otainp otainn outp outn otactrl vbp vbpc vbnc vbn vdda 0 fas_ota
-XCMFB outp outn vcmo vbref vctrl p1 off vddd 0 fas_cmfb
+XCMFB outp outn vcmo vbref vctrl p1 off off vbn vdda vddd 0 fas_cmfb
 XSHORT outp outn off vddd 0 fas_bsw
 CLP outp 0 0.3p
 CLN outn 0 0.3p
@@ -56,6 +62,13 @@ IDN 0 otainp dc 0 ac 0 180
 VCM otactrl vctrl dc 0 ac 0
 ICM 0 otactrl dc 0 ac 0
 
+* the bias block's two local loops, broken at their sense gates: the VBREF
+* replica at its controlled sinks, the VCMI buffer at its input pair
+VRP vbreffb vbref dc 0 ac 0
+IRP 0 vbreffb dc 0 ac 0
+VVI vcmifb vcmi dc 0 ac 0
+IVI 0 vcmifb dc 0 ac 0
+
 * ---- DC bias of the floating nodes ---------------------------------------------
 * the SUM nodes and VCTRL hold only charge in this phase: 1 GH chokes give them
 * their DC level and are open over the analysed band; the shunt does the same
@@ -65,11 +78,18 @@ LSN otainp vcmi 1G
 LCT otactrl vset 1G
 VSET vset 0 0.4
 .options rshunt=1e12
+* the bias block's VCMI buffer and VBREF replica are local loops; at ss,
+* -40 C the operating point is found only from their levels
+.nodeset v(vcmi)=0.15 v(xbias.ag)=0.4 v(vbref)=0.5
 
 .control
 save all
 op
 set vcmo_dc = $&v(vcmo)
+let vcmi_mv = v(vcmi)*1e3
+let vcmo_mv = v(vcmo)*1e3
+echo "vcmi_mv = $&vcmi_mv"
+echo "vcmo_mv = $&vcmo_mv"
 let bound = v(vbref) - 0.2
 set low = $&bound
 let bound = v(vbref) + 0.2
@@ -193,5 +213,37 @@ let loopc = ({$voltage_run}.tvc*tic - 1)/({$voltage_run}.tvc + tic + 2)
 let loop_mag = mag(loopc)
 let loop_deg = 180/pi*cph(loopc)
 wrdata ota_ac_cm.txt loop_mag loop_deg
+
+* ---- VBREF replica loop ------------------------------------------------------------
+alter @icm[acmag] = 0
+alter @vrp[acmag] = 1
+ac dec 40 1e5 1e10
+let tvr = -v(vbref)/v(vbreffb)
+set voltage_run = $curplot
+alter @vrp[acmag] = 0
+alter @irp[acmag] = 1
+ac dec 40 1e5 1e10
+let ixr = -i(vrp)
+let tir = -ixr/(ixr + 1)
+let loopr = ({$voltage_run}.tvr*tir - 1)/({$voltage_run}.tvr + tir + 2)
+let loop_mag = mag(loopr)
+let loop_deg = 180/pi*cph(loopr)
+wrdata ota_ac_replica.txt loop_mag loop_deg
+
+* ---- VCMI buffer loop ----------------------------------------------------------------
+alter @irp[acmag] = 0
+alter @vvi[acmag] = 1
+ac dec 40 1e5 1e10
+let tvi = -v(vcmi)/v(vcmifb)
+set voltage_run = $curplot
+alter @vvi[acmag] = 0
+alter @ivi[acmag] = 1
+ac dec 40 1e5 1e10
+let ixi = -i(vvi)
+let tii = -ixi/(ixi + 1)
+let loopi = ({$voltage_run}.tvi*tii - 1)/({$voltage_run}.tvi + tii + 2)
+let loop_mag = mag(loopi)
+let loop_deg = 180/pi*cph(loopi)
+wrdata ota_ac_vcmi.txt loop_mag loop_deg
 .endc
 .end

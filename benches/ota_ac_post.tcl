@@ -1,5 +1,5 @@
 # ==========================================================================
-# ota_ac_post.tcl : phase margins of the differential and CM loops
+# ota_ac_post.tcl : phase margins of the OTA's and the bias block's loops
 # ==========================================================================
 # Run by signoff after benches/ota_ac.sp, from the project root, with
 # SIGNOFF_DIR set. Any refusal or missing input exits non-zero.
@@ -8,8 +8,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require fas_measure
 
-# ---- both loops --------------------------------------------------------------
-foreach {prefix file} {"" ota_ac_dm.txt cm_ ota_ac_cm.txt} {
+# ---- every loop --------------------------------------------------------------
+foreach {prefix file} {
+    ""       ota_ac_dm.txt
+    cm_      ota_ac_cm.txt
+    replica_ ota_ac_replica.txt
+    vcmi_    ota_ac_vcmi.txt
+} {
     set data [fas_measure::read_wrdata [file join $env(SIGNOFF_DIR) $file] \
         {loop_mag loop_deg}]
     set magnitudes [dict get $data loop_mag]

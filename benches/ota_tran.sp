@@ -41,13 +41,19 @@ VP1 p1 0 pwl(0 {vddd} 1.0n {vddd} 1.05n 0 3.3n 0 3.35n {vddd})
 VXA xa 0 pwl(0 0 3.3n 0 3.35n {vddd})
 VOFF off 0 0
 
+* ---- sampler's common-mode current into VCMI ---------------------------------
+* every left plate is held on VCMI through the transfer and the SUM reset
+* returns its charge there: on average 16 plates x 25 fC per 40 ns plus the
+* reset, about 10 uA into VCMI, taken here as a DC source
+ISMP vdda vcmi 10u
+
 * ---- circuit ----------------------------------------------------------------
 * the OTA's inverting input is on SUMP
-XBIAS iref vbp vbpc vbnc vbn vbref vcmi vcmo vdda 0 fas_bias
+XBIAS iref vbp vbpc vbnc vbn vbref vbref vcmi vcmi vcmo vdda 0 fas_bias
 XCORE inp inn sump sumn outp outn vcmi bpa bpa bpa bpa off off off off
 + ina ina ina ina off off off off hda hda hda hda off off off off xa off rcf 0 fas_core
 XOTA sumn sump outp outn vctrl vbp vbpc vbnc vbn vdda 0 fas_ota
-XCMFB outp outn vcmo vbref vctrl p1 p2 vddd 0 fas_cmfb
+XCMFB outp outn vcmo vbref vctrl p1 p2 off vbn vdda vddd 0 fas_cmfb
 XSHORT outp outn short vddd 0 fas_bsw
 CLP outp 0 0.3p
 CLN outn 0 0.3p
@@ -63,11 +69,18 @@ CWOUTN outn 0 30f
 * the other charge-only nodes (refresh capacitors, idle units) a DC level
 .ic v(vctrl)={vctrl_init}
 .options rshunt=1e12
+* the bias block's VCMI buffer and VBREF replica are local loops; at ss,
+* -40 C the operating point is found only from their levels
+.nodeset v(vcmi)=0.15 v(xbias.ag)=0.4 v(vbref)=0.5
 
 .control
-save outp outn sump sumn vctrl vcmo vbref xa
+save outp outn sump sumn vctrl vcmi vcmo vbref xa
 op
 set vcmo_dc = $&v(vcmo)
+let vcmi_mv = v(vcmi)*1e3
+let vcmo_mv = v(vcmo)*1e3
+echo "vcmi_mv = $&vcmi_mv"
+echo "vcmo_mv = $&vcmo_mv"
 let bound = v(vbref) - 0.2
 set low = $&bound
 let bound = v(vbref) + 0.2

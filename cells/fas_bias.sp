@@ -2,54 +2,77 @@
 * fas_bias.sp : OTA, CMFB and common-mode bias from IREF
 * ==========================================================================
 
-.subckt fas_bias IREF VBP VBPC VBNC VBN VBREF VCMI VCMO VDDA VSS
+.subckt fas_bias IREF VBP VBPC VBNC VBN VBREF VBREF_FB VCMI VCMI_FB VCMO VDDA VSS
 
 * ---- reference -------------------------------------------------------------
-* 10 uA in; VBP takes one unit, the VBPC diode a tenth
+* 10 uA in; VBP takes four units, VBPC half a unit, the start-up sense a quarter
 XMR0 IREF IREF VSS VSS sg13_lv_nmos w=4u l=2u
-XMR1 VBP IREF VSS VSS sg13_lv_nmos w=4u l=2u
-XMR2 VBPC IREF VSS VSS sg13_lv_nmos w=0.4u l=2u
+XMR1 VBP IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+XMR2 VBPC IREF VSS VSS sg13_lv_nmos w=4u l=2u
+XMR3 NSTART IREF VSS VSS sg13_lv_nmos w=1u l=2u
 
 * ---- PMOS biases ---------------------------------------------------------------
-* VBP: one 10 uA finger of the OTA's tail and sources
-XMBP VBP VBP VDDA VDDA sg13_lv_pmos w=9u l=0.7u
-* VBPC: a PMOS cascode finger's Vsg at 1 uA below the drop of a 25k/100k
+* VBP: four 10 uA fingers of the OTA's tail and sources. The node carries about
+* 4 pF of gate, so the diode runs at 40 uA to settle it in under 10 ns
+XMBP VBP VBP VDDA VDDA sg13_lv_pmos w=36u l=0.7u ng=4
+* VBPC: a PMOS cascode finger's Vsg at 5 uA below the drop of a 14k/72k
 * divider from VDDA, so the OTA's sources get 0.24 V at 1.08 V and 0.28 V at
 * 1.32 V and the cascodes keep what the low supply leaves; the diode's n-well
 * is at VDDA, so it carries the cascode's body effect
-XRPC VDDA SPC VSS rppd w=0.5u l=48.6u
-XRPD SPC VSS VSS rppd w=0.5u l=194u
-XMBPC VBPC VBPC SPC VDDA sg13_lv_pmos w=0.8u l=0.4u
+XRPC VDDA SPC VSS rppd w=0.5u l=13.85u
+XRPD SPC VSS VSS rppd w=0.5u l=69.2u
+XMBPC VBPC VBPC SPC VDDA sg13_lv_pmos w=8u l=0.4u ng=2
+
+* ---- start-up --------------------------------------------------------------------
+* At power-up the PMOS gates ride up with VDDA. Until VBP is within about 30 mV
+* of its level, the sense (a quarter finger against 2.5 uA) leaves NSTART low,
+* and XMSP and XMSC pull VBP and VBPC down; both stop by themselves, VBPC at
+* about a threshold above NSTART, near its own level
+XMSS NSTART VBP VDDA VDDA sg13_lv_pmos w=4.5u l=0.7u
+XMSP VSS NSTART VBP VDDA sg13_lv_pmos w=1u l=0.13u
+XMSC VSS NSTART VBPC VBPC sg13_lv_pmos w=1u l=0.5u
 
 * ---- NMOS biases from VBP -------------------------------------------------------
 XMP1 VBN VBP VDDA VDDA sg13_lv_pmos w=9u l=0.7u
-XMP3 VBNC VBP VDDA VDDA sg13_lv_pmos w=3u l=0.7u
+XMP3 VBNC VBP VDDA VDDA sg13_lv_pmos w=6u l=0.7u
 * VBN: one finger of the OTA's fixed folding sinks at 10 uA
 XMBN VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u
-* VBNC: one NMOS cascode finger's Vgs (with its body effect) on a 130k/26k
+* VBNC: two NMOS cascode fingers' Vgs (with its body effect) on a 65k/13k
 * divider from VDDA: the fold nodes sit at 0.25 V at 1.08 V and 0.29 V at
 * 1.32 V, which the sinks need hot and fast and the cascodes can give cold
-XMBNC VBNC VBNC SNC VSS sg13_lv_nmos w=2.67u l=0.4u
-XRNA VDDA SNC VSS rppd w=0.5u l=252u
-XRNB SNC VSS VSS rppd w=0.5u l=50.4u
+XMBNC VBNC VBNC SNC VSS sg13_lv_nmos w=5.33u l=0.4u ng=2
+XRNA VDDA SNC VSS rppd w=0.5u l=126u
+XRNB SNC VSS VSS rppd w=0.5u l=25.2u
 
-* ---- VCMI ------------------------------------------------------------------------
-* 10 uA into 15 kohm; the cascode keeps the mirror at the diode's Vsd. Decoupled
-* with 4 pF because VCMI takes the sampler's reset and bottom-plate charge kicks
-XMI1 NCMI VBP VDDA VDDA sg13_lv_pmos w=9u l=0.7u
-XMI2 VCMI VBPC NCMI VDDA sg13_lv_pmos w=4u l=0.4u
-XRI VCMI VSS VSS rppd w=1u l=59u
-XCI VCMI VSS cap_cmim w=51u l=51u
-
-* ---- VCMO ------------------------------------------------------------------------
+* ---- VCMO and the VCMI reference --------------------------------------------------
 * 0.2 V from a 205k/41k VDDA divider, 0.34 V from 10 uA into its 34 kohm
 * Thevenin resistance: the parts move opposite ways over the corners (rppd
-* +/-10 %, supply -/+10 %), so VCMO stays within 30 mV of 0.55 V
+* +/-10 %, supply -/+10 %), so VCMO stays within 30 mV of 0.55 V. The tap
+* at 3/11 of VCMO is the VCMI reference
 XMO1 NCMO VBP VDDA VDDA sg13_lv_pmos w=9u l=0.7u
 XMO2 VCMO VBPC NCMO VDDA sg13_lv_pmos w=2u l=0.2u
 XROA VDDA VCMO VSS rppd w=0.5u l=399u
-XROB VCMO VSS VSS rppd w=0.5u l=80u
-XCO VCMO VSS cap_cmim w=26u l=26u
+XROB VCMO REFI VSS rppd w=0.5u l=58.2u
+XROC REFI VSS VSS rppd w=0.5u l=21.8u
+XCO VCMO VSS cap_cmim w=12u l=12u
+
+* ---- VCMI buffer --------------------------------------------------------------------
+* The sampler returns about 10 uA of common-mode charge current into VCMI, so
+* VCMI is held by an NMOS sink under a two-stage loop: a PMOS pair at 0.15 V
+* compares it with REFI, XMOUT sinks the 10 uA pull-up plus the load, and CCI
+* splits the poles of the two stages
+XMAT ATAIL VBP VDDA VDDA sg13_lv_pmos w=4.5u l=0.7u
+XMAR AG REFI ATAIL ATAIL sg13_lv_pmos w=8u l=0.5u ng=2
+XMAC AD VCMI_FB ATAIL ATAIL sg13_lv_pmos w=8u l=0.5u ng=2
+XMAD AD AD VSS VSS sg13_lv_nmos w=3u l=0.5u ng=3
+XMAG AG AD VSS VSS sg13_lv_nmos w=3u l=0.5u ng=3
+XMOUT VCMI AG VSS VSS sg13_lv_nmos w=32u l=0.5u ng=32
+XRZI AG NCC VSS rppd w=0.5u l=19.2u
+XCCI NCC VCMI cap_cmim w=16.2u l=16.2u
+XMI1 NCMI VBP VDDA VDDA sg13_lv_pmos w=18u l=0.7u ng=2
+XMI2 VCMI VBPC NCMI VDDA sg13_lv_pmos w=8u l=0.4u ng=2
+* 4 pF takes the sampler's reset and bottom-plate charge kicks
+XCI VCMI VSS cap_cmim w=51u l=51u
 
 * ---- VBREF: half-circuit replica of the OTA -------------------------------------
 * three tail units and two source units (50 uA) into two fixed and three
@@ -63,7 +86,7 @@ XMRP RTOP VBP VDDA VDDA sg13_lv_pmos w=18u l=0.7u ng=2
 XMRQ VBREF VBPC RTOP VDDA sg13_lv_pmos w=16u l=0.4u ng=4
 XMRN VBREF VBNC RFOLD VSS sg13_lv_nmos w=16u l=0.4u ng=6
 XMRS RFOLD VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2
-XMRC RFOLD VBREF VSS VSS sg13_lv_nmos w=3u l=0.5u ng=3
+XMRC RFOLD VBREF_FB VSS VSS sg13_lv_nmos w=3u l=0.5u ng=3
 XCR VBREF VSS cap_cmim w=26u l=26u
 
 .ends fas_bias

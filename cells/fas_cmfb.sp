@@ -2,7 +2,7 @@
 * fas_cmfb.sp : switched-capacitor common-mode feedback
 * ==========================================================================
 
-.subckt fas_cmfb OUTP OUTN VCMO VBREF VCTRL P1 P2 VDDD VSS
+.subckt fas_cmfb OUTP OUTN VCMO VBREF VCTRL P1 P2 PRESET VBN VDDA VDDD VSS
 
 * ---- sense capacitors -------------------------------------------------------
 * 50 fF each: with the refresh capacitors under 10 % of the OTA load
@@ -36,5 +36,19 @@ XS3P OUTP LEFTP P2 VDDD VSS fas_bsw w=0.15u boot=4u
 XS4P RIGHTP P2 VCTRL VSS sg13_lv_nmos w=0.3u l=0.5u
 XS3N OUTN LEFTN P2 VDDD VSS fas_bsw w=0.15u boot=4u
 XS4N RIGHTN P2 VCTRL VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* ---- preset: continuous-time sense on gates -----------------------------------
+* While PRESET is high a transconductor drives VCTRL from the output common mode
+* against VCMO; the sense capacitors act as its Miller capacitance around the
+* OTA, so the loop settles at its own balance and the capacitors keep it when
+* PRESET falls. Tail and output switch both open, so nothing leaks onto VCTRL
+XMPT NTAIL VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+XMPE NSRC PRESET NTAIL VSS sg13_lv_nmos w=1u l=0.13u
+XMPP DSENSE OUTP NSRC VSS sg13_lv_nmos w=2u l=0.5u
+XMPN DSENSE OUTN NSRC VSS sg13_lv_nmos w=2u l=0.5u
+XMPR DOUT VCMO NSRC VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XMPD DSENSE DSENSE VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+XMPO DOUT DSENSE VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+XMPS DOUT PRESET VCTRL VSS sg13_lv_nmos w=0.5u l=0.5u
 
 .ends fas_cmfb

@@ -9,7 +9,7 @@
 * ---- clocks and sequencer ---------------------------------------------------
 XCLK CLK CLKI CLKD VDDD VSS fas_clkin
 XSEQ CLKD RST_N TM0 TM1 TRK0 TRK1 TRK2 TRK3 TRK4 TRK5 TRK6 TRK7
-+ SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 XFA XFB RCFW VLD VDDD VSS fas_seq
++ SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 XFA XFB RCFW VLD PRESET VDDD VSS fas_seq
 
 * ---- unit drivers, one CLKI branch each ----------------------------------------
 XU0 CLKI0 TRK0 SMP0 BP0 IN0 HOLD0 VDDD VSS fas_udrv
@@ -32,8 +32,8 @@ XCORE INP INN SUMP SUMN OUTP OUTN VCMI BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7
 * ---- charge-transfer amplifier ----------------------------------------------------
 * SUMP on the inverting input: Cf from SUMP to OUTP closes the loop
 XOTA SUMN SUMP OUTP OUTN VCTRL VBP VBPC VBNC VBN VDDA VSS fas_ota
-XCMFB OUTP OUTN VCMO VBREF VCTRL P1 P2 VDDD VSS fas_cmfb
-XBIAS IREF VBP VBPC VBNC VBN VBREF VCMI VCMO VDDA VSS fas_bias
+XCMFB OUTP OUTN VCMO VBREF VCTRL P1 P2 PRESET VBN VDDA VDDD VSS fas_cmfb
+XBIAS IREF VBP VBPC VBNC VBN VBREF VBREF VCMI VCMI VCMO VDDA VSS fas_bias
 
 * ---- output short in reset -------------------------------------------------------
 * with SUMP and SUMN at VCMI and OUTP tied to OUTN the differential charge on

@@ -12,6 +12,7 @@
 //   rcf     intervals 2 and 6, and the transfer window of an idle set
 //   xfa     intervals 3, 4, 5     xfb  intervals 7, 0, 1
 //   vld     interval 5 for set A, interval 1 for set B
+//   preset  from reset until interval 2 of the second frame ends
 //
 // Each set carries the accepted test mode as a tag and an armed bit, both
 // taken when its first unit starts tracking (A at edge 6, B at edge 2). A
@@ -29,7 +30,8 @@ module fas_seq (
   output logic       xfa,
   output logic       xfb,
   output logic       rcf,
-  output logic       vld
+  output logic       vld,
+  output logic       preset
 );
 
   // test modes
@@ -127,6 +129,20 @@ module fas_seq (
       rcf <= (position == 3'd2) || (position == 3'd6)
              || (window_a && a_idle) || (window_b && b_idle);
       vld <= report_a || report_b;
+    end
+
+  // CMFB preset: set at once by reset, cleared at the end of the first reset
+  // phase after the first frame, while P2 still joins the sense and refresh
+  // capacitors at the balance that the preset found
+  logic frame_passed;
+
+  always_ff @(negedge clk or negedge released)
+    if (!released) begin
+      preset       <= 1'b1;
+      frame_passed <= 1'b0;
+    end else begin
+      if (position == 3'd7) frame_passed <= 1'b1;
+      if (frame_passed && position == 3'd3) preset <= 1'b0;
     end
 
 endmodule

@@ -3,13 +3,14 @@
 // ==========================================================================
 // One input and one output vector: the d_cosim node lists map to the
 // vectors MSB first, so a deck lists [tm1 tm0 rst_n clk] and
-// [vld rcf xfb xfa smp7 .. smp0 trk7 .. trk0].
+// [preset vld rcf xfb xfa smp7 .. smp0 trk7 .. trk0].
 //
 //   din   bit   signal        dout  bit      signal
-//         3     tm[1]               19       vld
-//         2     tm[0]               18       rcf
-//         1     rst_n               17       xfb
-//         0     clk                 16       xfa
+//         3     tm[1]               20       preset
+//         2     tm[0]               19       vld
+//         1     rst_n               18       rcf
+//         0     clk                 17       xfb
+//                                   16       xfa
 //                                   15..8    smp[7:0]
 //                                   7..0     trk[7:0]
 //
@@ -19,11 +20,11 @@
 
 module fas_seq_cosim (
   input  logic [3:0]  din,
-  output logic [19:0] dout
+  output logic [20:0] dout
 );
 
   logic [7:0] trk, smp;
-  logic       xfa, xfb, rcf, vld;
+  logic       xfa, xfb, rcf, vld, preset;
 
   fas_seq sequencer (
     .clk   (din[0]),
@@ -34,10 +35,11 @@ module fas_seq_cosim (
     .xfa   (xfa),
     .xfb   (xfb),
     .rcf   (rcf),
-    .vld   (vld)
+    .vld   (vld),
+    .preset(preset)
   );
 
   // clock-to-output delay
-  assign #0.15 dout = {vld, rcf, xfb, xfa, smp, trk};
+  assign #0.15 dout = {preset, vld, rcf, xfb, xfa, smp, trk};
 
 endmodule

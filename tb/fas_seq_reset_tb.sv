@@ -18,9 +18,9 @@ module fas_seq_reset_tb;
   logic       rst_n = 1'bx;
   logic [1:0] tm = 2'bxx;
   logic [7:0] trk, smp;
-  logic       xfa, xfb, rcf, vld;
+  logic       xfa, xfb, rcf, vld, preset;
 
-  fas_seq dut (.clk, .rst_n, .tm, .trk, .smp, .xfa, .xfb, .rcf, .vld);
+  fas_seq dut (.clk, .rst_n, .tm, .trk, .smp, .xfa, .xfb, .rcf, .vld, .preset);
 
   always #2.5 clk = ~clk;
 
@@ -39,14 +39,14 @@ module fas_seq_reset_tb;
 
   // checks
   initial begin : check
-    logic [19:0] outputs;
+    logic [20:0] outputs;
     wait (rst_n === 1'b0);
     while (after_release < CHECKS) begin
       @(negedge clk);
       if (rst_n === 1'b1) after_release++;
       #1;
-      outputs = {vld, rcf, xfb, xfa, smp, trk};
-      for (int bit_index = 0; bit_index < 20; bit_index++)
+      outputs = {preset, vld, rcf, xfb, xfa, smp, trk};
+      for (int bit_index = 0; bit_index < 21; bit_index++)
         if ($isunknown(outputs[bit_index])) unknowns++;
       if (vld === 1'b1) reports++;
     end

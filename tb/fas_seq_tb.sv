@@ -5,11 +5,12 @@
 // of the pins: every falling edge gets a number e, the model keeps the pins
 // sampled there, whether the sequencer runs, its frame position and the
 // accepted test mode, and derives each output from that history alone.
-// Every output is compared 1 ns after every falling edge. Each vld is also
-// checked against the sequencer's own trk record: every unit of the set
-// tracked for two whole intervals in the set's life, under one mode and
-// with no reset. Mismatches are written out first; the last line is the
-// figure seq.failures = N.
+// Every output is compared 1 ns after every falling edge, and preset also
+// 0.1 ns after every fall of rst_n. Each vld is also checked against the
+// sequencer's own trk record: every unit of the set tracked for two whole
+// intervals in the set's life, under one mode and with no reset.
+// Mismatches are written out first; the last line is the figure
+// seq.failures = N.
 `timescale 1ns/1ps
 
 module fas_seq_tb;
@@ -19,15 +20,16 @@ module fas_seq_tb;
   localparam int  SHOWN    = 20;      // mismatches written out in full
   localparam real LOW_PHASE  = 1.5;   // input change while clk is low
   localparam real HIGH_PHASE = 4.0;   // input change while clk is high
+  localparam int  PRESET_EDGES = 11;  // first frame and intervals 0 to 2 of the next
 
   // device
   logic       clk = 1'b1;
   logic       rst_n = 1'b0;
   logic [1:0] tm = 2'b00;
   logic [7:0] trk, smp;
-  logic       xfa, xfb, rcf, vld;
+  logic       xfa, xfb, rcf, vld, preset;
 
-  fas_seq dut (.clk, .rst_n, .tm, .trk, .smp, .xfa, .xfb, .rcf, .vld);
+  fas_seq dut (.clk, .rst_n, .tm, .trk, .smp, .xfa, .xfb, .rcf, .vld, .preset);
 
   // clock: rising at 0, falling at 2.5 ns, period 5 ns
   always #2.5 clk = ~clk;
@@ -55,8 +57,24 @@ module fas_seq_tb;
   int withheld_a = 0;
   int withheld_b = 0;
   int idle_windows = 0;
+  int preset_releases = 0;   // after a reset in a run, not at power-up
+  int power_up_release = 0;
+  int late_presets = 0;
+  int resets_seen = 0;
 
   always @(negedge rst_n) low_seen = 1'b1;
+
+  // preset asserted at once by reset, before any clock edge
+  always @(negedge rst_n) begin
+    resets_seen++;
+    #0.1;
+    if (preset !== 1'b1) begin
+      late_presets++;
+      if (late_presets <= SHOWN)
+        $display("late preset: %b 0.1 ns after rst_n fell at %0.1f ns", preset,
+                 $realtime - 0.1);
+    end
+  end
 
   // the set's life that owns edge e: start edge and whether it began in this run
   function automatic int life_start(input int e, input int start_position);
@@ -76,7 +94,7 @@ module fas_seq_tb;
   // model of every output at edge e
   task automatic model(input int e, output logic [7:0] m_trk, output logic [7:0] m_smp,
                        output logic m_xfa, output logic m_xfb, output logic m_rcf,
-                       output logic m_vld);
+                       output logic m_vld, output logic m_preset);
     int         f, start_a, start_b;
     logic       live_a, live_b, whole_a, whole_b;
     logic [1:0] tag_a, tag_b;
@@ -86,8 +104,16 @@ module fas_seq_tb;
     m_xfb = 1'b0;
     m_rcf = 1'b1;
     m_vld = 1'b0;
+    m_preset = 1'b1;
     if (!running[e]) return;
     f = position[e];
+
+    // preset: the run's first frame and the reset phase that follows it
+    m_preset = run_length[e] < PRESET_EDGES;
+    if (run_length[e] == PRESET_EDGES) begin
+      if (resets_seen > 0) preset_releases++;
+      else power_up_release++;
+    end
 
     // units: unit k samples at the rising edge after interval k-1
     for (int k = 0; k < 8; k++) begin
@@ -179,7 +205,7 @@ module fas_seq_tb;
   always @(negedge clk) begin : check
     int         e;
     logic [7:0] m_trk, m_smp;
-    logic       m_xfa, m_xfb, m_rcf, m_vld;
+    logic       m_xfa, m_xfb, m_rcf, m_vld, m_preset;
     e = edge_count;
     if (e >= EDGES) $fatal(1, "history full at edge %0d", e);
 
@@ -200,7 +226,7 @@ module fas_seq_tb;
     else
       accepted[e] = accepted[e - 1];
 
-    model(e, m_trk, m_smp, m_xfa, m_xfb, m_rcf, m_vld);
+    model(e, m_trk, m_smp, m_xfa, m_xfb, m_rcf, m_vld, m_preset);
     edge_count = e + 1;
     -> modelled;
 
@@ -215,6 +241,7 @@ module fas_seq_tb;
     compare(e, "xfb", xfb, m_xfb);
     compare(e, "rcf", rcf, m_rcf);
     compare(e, "vld", vld, m_vld);
+    compare(e, "preset", preset, m_preset);
   end
 
   // stimulus helpers
@@ -306,6 +333,19 @@ module fas_seq_tb;
         edges(SETTLE);
       end
 
+    // reset asserted again while the preset of the last release still holds
+    for (int delay = 0; delay < PRESET_EDGES + 2; delay++) begin
+      settle(delay % 4);
+      #(LOW_PHASE) rst_n = 1'b0;
+      edges(2);
+      #(LOW_PHASE) rst_n = 1'b1;
+      edges(delay);
+      #(HIGH_PHASE) rst_n = 1'b0;
+      edges(1);
+      #(LOW_PHASE) rst_n = 1'b1;
+      edges(SETTLE);
+    end
+
     // reset pulses shorter than a period
     for (int place = 0; place < 8; place++) begin
       settle(place % 4);
@@ -334,8 +374,13 @@ module fas_seq_tb;
       failures++;
       $display("coverage: no idle window");
     end
+    if (power_up_release != 1 || preset_releases == 0) begin
+      failures++;
+      $display("coverage: preset released %0d times after power-up, %0d after a reset",
+               power_up_release, preset_releases);
+    end
 
-    failures += mismatches + unsafe_vld;
+    failures += mismatches + unsafe_vld + late_presets;
     $display("checked %0d edges: %0d mismatches, %0d unsafe vld, vld withheld A %0d B %0d",
              edge_count, mismatches, unsafe_vld, withheld_a, withheld_b);
     $display("seq.failures = %0d", failures);

@@ -5,10 +5,10 @@
 *   ngspice -b tests/cosim_smoke.sp
 * rst_n rises at 20 ns, so the synchronised release makes the falling edge
 * at 32.5 ns frame edge 0 (frame origin 30 ns). trk[0] then rises at edge 6
-* (62.5 ns) and the first vld is set B's at 77.5 ns, set A's at 97.5 ns;
-* each output lags its edge by the wrapper's 150 ps. A .vvp file that can't
-* be opened is only a warning in ngspice (the outputs stay low), so every
-* figure below must land on its edge for cosim_ok = 1.
+* (62.5 ns), the first vld is set B's at 77.5 ns, set A's at 97.5 ns, and
+* preset falls at 87.5 ns; each output lags its edge by the wrapper's 150 ps.
+* A .vvp file that can't be opened is only a warning in ngspice (the outputs
+* stay low), so every figure below must land on its edge for cosim_ok = 1.
 
 .param vddd = 1.2
 
@@ -21,11 +21,11 @@ vtm1  tm1  0 0
 * sequencer: bridges and d_cosim would add 1 ns each by default
 aadc [tm1 tm0 rstn clk] [dtm1 dtm0 drstn dclk] bridge_in
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
-aseq [dtm1 dtm0 drstn dclk] [dvld drcf dxfb dxfa ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
+aseq [dtm1 dtm0 drstn dclk] [dpreset dvld drcf dxfb dxfa ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
 + dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["build/rtl/fas_seq_cosim.vvp"]
 + delay=1p
-adac [dvld drcf dxfb dxfa dt0] [vld rcf xfb xfa trk0] bridge_out
+adac [dpreset dvld drcf dxfb dxfa dt0] [preset vld rcf xfb xfa trk0] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2}
 + input_load=1f t_rise=100p t_fall=100p)
 
@@ -39,6 +39,8 @@ meas tran xfb_rise1 when v(xfb)=0.6 rise=1
 meas tran rcf_fall1 when v(rcf)=0.6 fall=1
 meas tran vld_before max v(vld) from=0 to=77n
 meas tran rcf_reset find v(rcf) at=10n
+meas tran preset_fall when v(preset)=0.6 fall=1
+meas tran preset_reset find v(preset) at=10n
 let ok = 1
 if abs(trk0_rise - 62.7e-9) > 0.1e-9
   let ok = 0
@@ -64,7 +66,14 @@ end
 if rcf_reset < 1.1
   let ok = 0
 end
+if abs(preset_fall - 87.7e-9) > 0.1e-9
+  let ok = 0
+end
+if preset_reset < 1.1
+  let ok = 0
+end
 print trk0_rise vld_rise1 vld_fall1 vld_rise2 xfb_rise1 rcf_fall1 vld_before rcf_reset
+print preset_fall preset_reset
 echo "cosim_ok = $&ok"
 .endc
 .end
