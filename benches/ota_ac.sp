@@ -23,10 +23,11 @@ VINN srcn 0 0.25
 RSP srcp inp 25
 RSN srcn inn 25
 
-* ---- transfer phase: set A on the SUM nodes, P1, reset off ----------------
+* ---- transfer phase: set A on the SUM nodes, P1, reset and preset off -----
 VXA xa 0 {vddd}
 VP1 p1 0 {vddd}
 VOFF off 0 0
+VPRE preset 0 0
 
 * ---- sampler's common-mode current into VCMI ---------------------------------
 * every left plate is held on VCMI through the transfer and the SUM reset
@@ -39,7 +40,7 @@ XBIAS iref vbp vbpc vbnc vbn vbref vbreffb vcmi vcmifb vcmo vdda 0 fas_bias
 XCORE inp inn sump sumn outp outn vcmi off off off off off off off off
 + off off off off off off off off xa xa xa xa off off off off xa off off 0 fas_core
 XOTA otainp otainn outp outn otactrl vbp vbpc vbnc vbn vdda 0 fas_ota
-XCMFB outp outn vcmo vbref vctrl p1 off off vbn vdda vddd 0 fas_cmfb
+XCMFB outp outn vcmo vbref vctrl p1 off preset vbn vdda vddd 0 fas_cmfb
 XSHORT outp outn off vddd 0 fas_bsw
 CLP outp 0 0.3p
 CLN outn 0 0.3p
@@ -86,6 +87,7 @@ VSET vset 0 0.4
 save all
 op
 set vcmo_dc = $&v(vcmo)
+set vddd_dc = $&v(vddd)
 let vcmi_mv = v(vcmi)*1e3
 let vcmo_mv = v(vcmo)*1e3
 echo "vcmi_mv = $&vcmi_mv"
@@ -245,5 +247,23 @@ let loopi = ({$voltage_run}.tvi*tii - 1)/({$voltage_run}.tvi + tii + 2)
 let loop_mag = mag(loopi)
 let loop_deg = 180/pi*cph(loopi)
 wrdata ota_ac_vcmi.txt loop_mag loop_deg
+
+* ---- common-mode loop under the preset ------------------------------------------------
+* PRESET high: the CMFB's continuous-time sense drives VCTRL, at the same break
+alter @ivi[acmag] = 0
+alter vpre dc = $vddd_dc
+alter @vcm[acmag] = 1
+ac dec 40 1e5 1e10
+let tvp = -v(vctrl)/v(otactrl)
+set voltage_run = $curplot
+alter @vcm[acmag] = 0
+alter @icm[acmag] = 1
+ac dec 40 1e5 1e10
+let ixp = -i(vcm)
+let tip = -ixp/(ixp + 1)
+let loopp = ({$voltage_run}.tvp*tip - 1)/({$voltage_run}.tvp + tip + 2)
+let loop_mag = mag(loopp)
+let loop_deg = 180/pi*cph(loopp)
+wrdata ota_ac_preset.txt loop_mag loop_deg
 .endc
 .end

@@ -14,6 +14,7 @@ foreach {prefix file} {
     cm_      ota_ac_cm.txt
     replica_ ota_ac_replica.txt
     vcmi_    ota_ac_vcmi.txt
+    preset_  ota_ac_preset.txt
 } {
     set data [fas_measure::read_wrdata [file join $env(SIGNOFF_DIR) $file] \
         {loop_mag loop_deg}]

@@ -41,14 +41,28 @@ XS4N RIGHTN P2 VCTRL VSS sg13_lv_nmos w=0.3u l=0.5u
 * While PRESET is high a transconductor drives VCTRL from the output common mode
 * against VCMO; the sense capacitors act as its Miller capacitance around the
 * OTA, so the loop settles at its own balance and the capacitors keep it when
-* PRESET falls. Tail and output switch both open, so nothing leaks onto VCTRL
+* PRESET falls. The pair's drains sit on PMOS diodes rather than on VCTRL:
+* at ff, 125 C VCTRL is only 0.05 V above the pair's sources, and a VCMO-side
+* device draining into VCTRL left the preset 48 mV below VCMO
+* 2.5 uA tail, a quarter of a VBN finger: about 35 uS against the 100 fF of
+* sense capacitance, a crossing near 60 MHz
 XMPT NTAIL VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
 XMPE NSRC PRESET NTAIL VSS sg13_lv_nmos w=1u l=0.13u
-XMPP DSENSE OUTP NSRC VSS sg13_lv_nmos w=2u l=0.5u
-XMPN DSENSE OUTN NSRC VSS sg13_lv_nmos w=2u l=0.5u
-XMPR DOUT VCMO NSRC VSS sg13_lv_nmos w=4u l=0.5u ng=2
-XMPD DSENSE DSENSE VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
-XMPO DOUT DSENSE VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
-XMPS DOUT PRESET VCTRL VSS sg13_lv_nmos w=0.5u l=0.5u
+XMPP DSENSE OUTP NSRC VSS sg13_lv_nmos w=1u l=0.5u
+XMPN DSENSE OUTN NSRC VSS sg13_lv_nmos w=1u l=0.5u
+XMPR DREF VCMO NSRC VSS sg13_lv_nmos w=2u l=0.5u ng=2
+
+* sense side sources into VCTRL, reference side sinks through the NMOS mirror
+XMPDS DSENSE DSENSE VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+XMPOS VCTRL DSENSE VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+XMPDR DREF DREF VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+XMPOR DSINK DREF VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+XMPDK DSINK DSINK VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMPOK VCTRL DSINK VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* off: with the tail open and both PMOS mirrors held at VDDA, only leakage
+* reaches VCTRL
+XMPUS DSENSE PRESET VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMPUR DREF PRESET VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
 .ends fas_cmfb

@@ -115,3 +115,38 @@ the bias chokes with the SUM capacitance (~3 kHz) the loop opens and the noise r
 integral picked it up. Fix: the bench sums the output density only at the aliases of 1 MHz at
 50 MS/s (1, 49, 51, 99, 101 MHz and up to 10 GHz), which is the folded density the sampled
 output sees; typical is 57.7 nV/rtHz, ff at 125 C 73.5 nV/rtHz.
+
+## 16. VCMI lifted to 0.27 V by the sampler
+
+conv at tt and at ss, -40 C showed VCMI at 0.25 to 0.28 V against 0.15 V. Every left plate is
+held on VCMI through the transfer and the SUM reset returns its charge there, about 10 uA into
+VCMI, as much as its own bias current into 15 kohm. Fix: an NMOS sink under a two-stage loop
+holds VCMI at a tap of the VCMO divider; it moves by 1.6 to 3.6 mV for 0 to 20 uA of load and
+stays within 143 to 156 mV at every corner at -40 and 125 C.
+
+## 17. Bias settling in 330 to 660 ns
+
+From power-up, a deck of fas_bias with the OTA's gates reached 0.1 % of every bias level only
+330 to 660 ns later at tt. The PMOS gates ride up with VDDA, and VBP (4.5 pF of gate) and VBPC
+(0.7 pF) were pulled back by 10 uA and 1 uA; the VBPC and VBNC diodes at 1 and 3.3 uA behind
+20 kohm dividers had time constants of 15 to 60 ns, and VCMO's 34 kohm and 1 pF another 34 ns.
+Fix: the VBP diode at 40 uA, VBPC at 5 uA, both dividers decoupled, VCMO's capacitor 0.25 pF,
+and a start-up sense that pulls VBP and VBPC down until VBP is within about 25 mV of its
+level. A PMOS pull-down on VBPC stopped a threshold above ground, 0.57 V at ss, -40 C, above
+VBPC's 0.29 V, so both pull-downs are NMOS. Every bias node is now within 0.1 % by 110 ns at
+tt, 133 ns at ss and 123 ns at ff in that deck, with the 10 uA VCMI load applied at 60 ns.
+
+## 18. Common-mode preset 48 mV below VCMO at ff, 125 C
+
+The first preset transconductor was a five-transistor stage whose VCMO-side device drained into
+VCTRL. At ff, 125 C VCTRL sits 0.4 V and the pair's sources 0.35 V, so that device was in its
+linear region and the preset settled with the output common mode 48 mV below VCMO; conv at ff
+then drifted by 0.6 mV per output until 160 ns after the release. Fix: a symmetric stage whose
+pair drains into PMOS diodes and drives VCTRL through mirrors; it settles 2 to 4 mV above VCMO
+at every corner.
+
+## 19. Operating point lost again at ss, -40 C
+
+With the VCMI buffer and the replica loop in fas_bias, ota_ac's operating point failed at ss,
+-40 C after gmin and source stepping. Fix: the OTA benches give VCMI, the buffer's gate node and
+VBREF their levels with .nodeset.
