@@ -81,7 +81,7 @@ VSET vset 0 0.4
 .options rshunt=1e12
 * the bias block's VCMI buffer and VBREF replica are local loops; at ss,
 * -40 C the operating point is found only from their levels
-.nodeset v(vcmi)=0.15 v(xbias.ag)=0.4 v(vbref)=0.5
+.nodeset v(vcmi)=0.25 v(xbias.ag)=0.4 v(vbref)=0.5
 
 .control
 save all

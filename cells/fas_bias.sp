@@ -56,18 +56,21 @@ XCNC SNC VSS cap_cmim w=14u l=14u
 * 0.2 V from a 205k/41k VDDA divider, 0.34 V from 10 uA into its 34 kohm
 * Thevenin resistance: the parts move opposite ways over the corners (rppd
 * +/-10 %, supply -/+10 %), so VCMO stays within 30 mV of 0.55 V. The tap
-* at 3/11 of VCMO is the VCMI reference
+* at 5/11 of VCMO is the VCMI reference, 0.25 V
 XMO1 NCMO VBP VDDA VDDA sg13_lv_pmos w=9u l=0.7u
 XMO2 VCMO VBPC NCMO VDDA sg13_lv_pmos w=2u l=0.2u
 XROA VDDA VCMO VSS rppd w=0.5u l=399u
-XROB VCMO REFI VSS rppd w=0.5u l=58.2u
-XROC REFI VSS VSS rppd w=0.5u l=21.8u
+XROB VCMO REFI VSS rppd w=0.5u l=43.6u
+XROC REFI VSS VSS rppd w=0.5u l=36.4u
 XCO VCMO VSS cap_cmim w=12u l=12u
 
 * ---- VCMI buffer --------------------------------------------------------------------
-* The sampler returns about 10 uA of common-mode charge current into VCMI, so
-* VCMI is held by an NMOS sink in a two-stage loop: a PMOS pair at 0.15 V
-* compares it with REFI, and XMOUT sinks the 20 uA pull-up and the load.
+* VCMI sits at the input common mode, so the left plates held on it move no
+* common-mode charge and the floating right plates stay above ground; at
+* 0.15 V they fell to -70 mV and leaked 20 % of the held charge at ff, 125 C.
+* The sampler still returns about 10 uA into VCMI, so VCMI is held by an NMOS
+* sink in a two-stage loop: a PMOS pair compares it with REFI, and XMOUT
+* sinks the 20 uA pull-up and the load.
 * XCCI and XRZI split the poles; XMOUT is wide, so the output pole on the
 * 4 pF stays near 20 MHz. VCMI_FB is the pair's input, joined to VCMI above
 XMAT ATAIL VBP VDDA VDDA sg13_lv_pmos w=4.5u l=0.7u
@@ -76,11 +79,11 @@ XMAC AD VCMI_FB ATAIL ATAIL sg13_lv_pmos w=8u l=0.5u ng=2
 XMAD AD AD VSS VSS sg13_lv_nmos w=3u l=0.5u ng=3
 XMAG AG AD VSS VSS sg13_lv_nmos w=3u l=0.5u ng=3
 XMOUT VCMI AG VSS VSS sg13_lv_nmos w=32u l=0.5u ng=32
-XRZI AG NCC VSS rppd w=0.5u l=19.2u
-XCCI NCC VCMI cap_cmim w=16.2u l=16.2u
+XRZI AG NCC VSS rppd w=0.5u l=38.5u
+XCCI NCC VCMI cap_cmim w=14u l=14u
 XMI1 NCMI VBP VDDA VDDA sg13_lv_pmos w=18u l=0.7u ng=2
 XMI2 VCMI VBPC NCMI VDDA sg13_lv_pmos w=8u l=0.4u ng=2
-* 4 pF takes the sampler's reset and bottom-plate charge kicks
+* 4 pF takes the sampler's reset and transfer kicks, 15 mV at most
 XCI VCMI VSS cap_cmim w=51u l=51u
 
 * ---- VBREF: half-circuit replica of the OTA -------------------------------------

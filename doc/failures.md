@@ -116,13 +116,20 @@ integral picked it up. Fix: the bench sums the output density only at the aliase
 50 MS/s (1, 49, 51, 99, 101 MHz and up to 10 GHz), which is the folded density the sampled
 output sees; typical is 57.7 nV/rtHz, ff at 125 C 73.5 nV/rtHz.
 
-## 16. VCMI lifted to 0.27 V by the sampler
+## 16. VCMI off its level, and held right plates below ground at 0.15 V
 
-conv at tt and at ss, -40 C showed VCMI at 0.25 to 0.28 V against 0.15 V. Every left plate is
-held on VCMI through the transfer and the SUM reset returns its charge there, about 10 uA into
-VCMI, as much as its own bias current into 15 kohm. Fix: an NMOS sink under a two-stage loop
-holds VCMI at a tap of the VCMO divider; it moves by 1.6 to 3.6 mV for 0 to 20 uA of load and
-stays within 143 to 156 mV at every corner at -40 and 125 C.
+conv at tt and at ss, -40 C showed VCMI at 0.25 to 0.28 V against the planned 0.15 V: the left
+plates held on VCMI and the SUM reset return their common-mode charge there, more than the
+10 uA that VCMI took from its own source into 15 kohm. A buffer then held VCMI at 0.15 V, and
+conv at ff, 125 C fell to 31.0 dB SNDR with -2.2 dB of gain. Taking the left plates from the
+input's 0.25 V common mode down to VCMI drives each floating right plate to 2 VCMI - Vin, down
+to -70 mV, and the bottom-plate and common-mode switches, gates at ground, leaked about 20 %
+of the held charge in 16 ns. The old 0.27 V had hidden this, while ota_tran at ff, 125 C, with
+VCMI at 0.15 V, had already given 160 mV for a 200 mV transfer. At 0.15 V the sampler also
+returned 44 uA into VCMI. Fix: VCMI at the input common mode, 0.25 V, from a 5/11 tap of the
+VCMO divider through an NMOS sink in a two-stage loop. The right plates stay at 0.15 V and
+above, the sampler returns about 11 uA, ota_tran gives 187 mV at ff, 125 C, and conv gives
+74.6, 64.1 and 63.7 dB SNDR at tt, ss and ff.
 
 ## 17. Bias settling in 330 to 660 ns
 
@@ -133,15 +140,15 @@ From power-up, a deck of fas_bias with the OTA's gates reached 0.1 % of every bi
 Fix: the VBP diode at 40 uA, VBPC at 5 uA, both dividers decoupled, VCMO's capacitor 0.25 pF,
 and a start-up sense that pulls VBP and VBPC down until VBP is within about 25 mV of its
 level. A PMOS pull-down on VBPC stopped a threshold above ground, 0.57 V at ss, -40 C, above
-VBPC's 0.29 V, so both pull-downs are NMOS. Every bias node is now within 0.1 % by 110 ns at
-tt, 133 ns at ss and 123 ns at ff in that deck, with the 10 uA VCMI load applied at 60 ns.
+VBPC's 0.29 V, so both pull-downs are NMOS. Every bias node is now within 0.1 % by 123 ns at
+tt, 146 ns at ss and 113 ns at ff in that deck, with a 10 uA VCMI load applied at 60 ns.
 
 ## 18. Common-mode preset 48 mV below VCMO at ff, 125 C
 
 The first preset transconductor was a five-transistor stage whose VCMO-side device drained into
 VCTRL. At ff, 125 C VCTRL sits 0.4 V and the pair's sources 0.35 V, so that device was in its
-linear region and the preset settled with the output common mode 48 mV below VCMO; conv at ff
-then drifted by 0.6 mV per output until 160 ns after the release. Fix: a symmetric stage whose
+linear region and the preset settled with the output common mode 48 mV below VCMO; the outputs
+of conv at ff then differed by up to 0.6 mV from those 64 later until 160 ns after the release. Fix: a symmetric stage whose
 pair drains into PMOS diodes and drives VCTRL through mirrors; it settles 2 to 4 mV above VCMO
 at every corner.
 
