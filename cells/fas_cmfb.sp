@@ -2,7 +2,7 @@
 * fas_cmfb.sp : switched-capacitor common-mode feedback
 * ==========================================================================
 
-.subckt fas_cmfb OUTP OUTN VCMO VBREF VCTRL P1 P2 VDDD VSS
+.subckt fas_cmfb OUTP OUTN VCMO VBREF VCTRL P1 P2 PRESET VBN VDDA VDDD VSS
 
 * ---- sense capacitors -------------------------------------------------------
 * 50 fF each: with the refresh capacitors under 10 % of the OTA load
@@ -36,5 +36,33 @@ XS3P OUTP LEFTP P2 VDDD VSS fas_bsw w=0.15u boot=4u
 XS4P RIGHTP P2 VCTRL VSS sg13_lv_nmos w=0.3u l=0.5u
 XS3N OUTN LEFTN P2 VDDD VSS fas_bsw w=0.15u boot=4u
 XS4N RIGHTN P2 VCTRL VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* ---- preset: continuous-time sense on gates -----------------------------------
+* While PRESET is high a transconductor drives VCTRL from the output common mode
+* against VCMO; the sense capacitors act as its Miller capacitance around the
+* OTA, so the loop settles at its own balance and the capacitors keep it when
+* PRESET falls. The pair's drains sit on PMOS diodes rather than on VCTRL:
+* at ff, 125 C VCTRL is only 0.05 V above the pair's sources, and a VCMO-side
+* device draining into VCTRL left the preset 48 mV below VCMO
+* 2.5 uA tail, a quarter of a VBN finger: about 35 uS against the 100 fF of
+* sense capacitance, a crossing near 60 MHz
+XMPT NTAIL VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+XMPE NSRC PRESET NTAIL VSS sg13_lv_nmos w=1u l=0.13u
+XMPP DSENSE OUTP NSRC VSS sg13_lv_nmos w=1u l=0.5u
+XMPN DSENSE OUTN NSRC VSS sg13_lv_nmos w=1u l=0.5u
+XMPR DREF VCMO NSRC VSS sg13_lv_nmos w=2u l=0.5u ng=2
+
+* sense side sources into VCTRL, reference side sinks through the NMOS mirror
+XMPDS DSENSE DSENSE VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+XMPOS VCTRL DSENSE VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+XMPDR DREF DREF VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+XMPOR DSINK DREF VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+XMPDK DSINK DSINK VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMPOK VCTRL DSINK VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* off: with the tail open and both PMOS mirrors held at VDDA, only leakage
+* reaches VCTRL
+XMPUS DSENSE PRESET VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMPUR DREF PRESET VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
 .ends fas_cmfb
