@@ -80,12 +80,12 @@ VXB xb 0 pwl(0 0 {transfer} 0 {transfer + 50p} {vddd*(1-seta)})
 
 * ---- circuit ----------------------------------------------------------------
 * the OTA's inverting input is on SUMP
-XBIAS iref vbp vbpc vbnc vbn vbref vcmi vcmo vdda 0 fas_bias
+XBIAS iref vbp vbpc vbnc vbn vbref vbref vcmi vcmi vcmo vdda 0 fas_bias
 XCORE inp inn sump sumn outp outn vcmi bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7
 + in0 in1 in2 in3 in4 in5 in6 in7 hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7
 + xa xb rcf 0 fas_core
 XOTA sumn sump outp outn vctrl vbp vbpc vbnc vbn vdda 0 fas_ota
-XCMFB outp outn vcmo vbref vctrl p1 p2 vddd 0 fas_cmfb
+XCMFB outp outn vcmo vbref vctrl p1 p2 off vbn vdda vddd 0 fas_cmfb
 XSHORT outp outn short vddd 0 fas_bsw
 CLP outp 0 0.3p
 CLN outn 0 0.3p

@@ -2,7 +2,7 @@
 * fas_seq_rtl.sp : sequencer RTL in d_cosim for the whole-circuit decks
 * ==========================================================================
 * Build the model first: tclsh tb/build_cosim.tcl. The output edges are the
-* wrapper's 150 ps clock-to-output plus the 80 ps bridge edges.
+* 150 ps clock-to-output of d_cosim plus the 80 ps bridge edges.
 
 .subckt fas_seq CLKD RST_N TM0 TM1 TRK0 TRK1 TRK2 TRK3 TRK4 TRK5 TRK6 TRK7
 + SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 XFA XFB RCFW VLD PRESET VDDD VSS
@@ -14,7 +14,7 @@ AIN [TM1 TM0 RST_N CLKD] [DTM1 DTM0 DRSTN DCLK] seq_in
 * ---- RTL ---------------------------------------------------------------------
 ASEQ [DTM1 DTM0 DRSTN DCLK] [DPRESET DVLD DRCF DXFB DXFA DS7 DS6 DS5 DS4 DS3 DS2 DS1 DS0
 + DT7 DT6 DT5 DT4 DT3 DT2 DT1 DT0] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fas_seq_cosim.vvp"] delay=1p
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fas_seq_cosim.vvp"] delay=150p
 
 * ---- outputs ---------------------------------------------------------------------
 AOUT [DPRESET DVLD DRCF DXFB DXFA DS7 DS6 DS5 DS4 DS3 DS2 DS1 DS0 DT7 DT6 DT5 DT4 DT3 DT2 DT1 DT0]

@@ -14,8 +14,9 @@
 //                                   15..8    smp[7:0]
 //                                   7..0     trk[7:0]
 //
-// The 150 ps clock-to-output delay stands in for a standard-cell flop and
-// belongs to the co-simulation only.
+// The outputs carry no delay here: d_cosim's own delay parameter adds the
+// flop's clock-to-output, which XSPICE can roll back when ngspice rejects a
+// time step, where a Verilog delay would run Icarus ahead of ngspice.
 `timescale 1ns/1ps
 
 module fas_seq_cosim (
@@ -39,7 +40,6 @@ module fas_seq_cosim (
     .preset(preset)
   );
 
-  // clock-to-output delay
-  assign #0.15 dout = {preset, vld, rcf, xfb, xfa, smp, trk};
+  assign dout = {preset, vld, rcf, xfb, xfa, smp, trk};
 
 endmodule

@@ -6,7 +6,7 @@
 * rst_n rises at 20 ns, so the synchronised release makes the falling edge
 * at 32.5 ns frame edge 0 (frame origin 30 ns). trk[0] then rises at edge 6
 * (62.5 ns), the first vld is set B's at 77.5 ns, set A's at 97.5 ns, and
-* preset falls at 87.5 ns; each output lags its edge by the wrapper's 150 ps.
+* preset falls at 87.5 ns; each output lags its edge by d_cosim's 150 ps.
 * A .vvp file that can't be opened is only a warning in ngspice (the outputs
 * stay low), so every figure below must land on its edge for cosim_ok = 1.
 
@@ -24,7 +24,7 @@ aadc [tm1 tm0 rstn clk] [dtm1 dtm0 drstn dclk] bridge_in
 aseq [dtm1 dtm0 drstn dclk] [dpreset dvld drcf dxfb dxfa ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
 + dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["build/rtl/fas_seq_cosim.vvp"]
-+ delay=1p
++ delay=150p
 adac [dpreset dvld drcf dxfb dxfa dt0] [preset vld rcf xfb xfa trk0] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2}
 + input_load=1f t_rise=100p t_fall=100p)
