@@ -46,10 +46,27 @@ CLP outp 0 0.3p
 CLN outn 0 0.3p
 
 * ---- estimated wire loads, as in fas_top ---------------------------------------
-CWSUMP sump 0 60f
-CWSUMN sumn 0 60f
+CWSUMP sump 0 10f
+CWSUMN sumn 0 10f
 CWOUTP outp 0 30f
 CWOUTN outn 0 30f
+
+* ---- capacitances for the kT/C terms ------------------------------------------------
+* The core is simulated as drawn, whose devices carry no schematic names, so a
+* second core with its own ideal levels gives the SUM node's capacitance at
+* 1 MHz: set A transfers onto SUMP, its left plates held, OUTP held by VCOP.
+* The current in VCOP is Cf's alone; XCREF is one unit capacitor as drawn
+XCAP cin cin csp csn cop con ccm off off off off off off off off
++ off off off off off off off off chd chd chd chd chd chd chd chd chd off off 0 fas_core
+VCIN cin 0 0.25
+VCSP csp 0 dc 0.25 ac 1
+VCSN csn 0 0.25
+VCOP cop 0 0.55
+VCON con 0 0.55
+VCCM ccm 0 0.25
+VCHD chd 0 {vddd}
+XCREF cref 0 cap_cmim w=12.86u l=12.86u
+VCREF cref 0 0
 
 * ---- DC bias of the floating nodes ---------------------------------------------
 * the SUM nodes and VCTRL hold only charge in this phase: 1 GH chokes (noiseless)
@@ -91,38 +108,24 @@ repeat 22
 end
 
 * ---- SUM node parasitic, one side --------------------------------------------------
-* OTA input gate, the SUM side of every transfer and reset switch, the wire,
-* and the right-plate side of set A's switches, which the transfer joins to SUMP
-let cp = @n.xota.xmin.nsg13_lv_pmos[cgg]
-let cp = cp + @n.xcore.xmrp.nsg13_lv_nmos[cjd] + @n.xcore.xmrp.nsg13_lv_nmos[cgdol]
-let cp = cp + @cwsump[capacitance]
-let cp = cp + @n.xcore.xmtp0.nsg13_lv_nmos[cjs] + @n.xcore.xmtp0.nsg13_lv_nmos[cgsol]
-let cp = cp + @n.xcore.xmtp1.nsg13_lv_nmos[cjs] + @n.xcore.xmtp1.nsg13_lv_nmos[cgsol]
-let cp = cp + @n.xcore.xmtp2.nsg13_lv_nmos[cjs] + @n.xcore.xmtp2.nsg13_lv_nmos[cgsol]
-let cp = cp + @n.xcore.xmtp3.nsg13_lv_nmos[cjs] + @n.xcore.xmtp3.nsg13_lv_nmos[cgsol]
-let cp = cp + @n.xcore.xmtp4.nsg13_lv_nmos[cjs] + @n.xcore.xmtp4.nsg13_lv_nmos[cgsol]
-let cp = cp + @n.xcore.xmtp5.nsg13_lv_nmos[cjs] + @n.xcore.xmtp5.nsg13_lv_nmos[cgsol]
-let cp = cp + @n.xcore.xmtp6.nsg13_lv_nmos[cjs] + @n.xcore.xmtp6.nsg13_lv_nmos[cgsol]
-let cp = cp + @n.xcore.xmtp7.nsg13_lv_nmos[cjs] + @n.xcore.xmtp7.nsg13_lv_nmos[cgsol]
-let cp = cp + @n.xcore.xmtp0.nsg13_lv_nmos[cjd] + @n.xcore.xmtp0.nsg13_lv_nmos[cgdol]
-let cp = cp + @n.xcore.xmbp0.nsg13_lv_nmos[cjd] + @n.xcore.xmbp0.nsg13_lv_nmos[cgdol]
-let cp = cp + @n.xcore.xmcp0.nsg13_lv_nmos[cjd] + @n.xcore.xmcp0.nsg13_lv_nmos[cgdol]
-let cp = cp + @n.xcore.xmtp1.nsg13_lv_nmos[cjd] + @n.xcore.xmtp1.nsg13_lv_nmos[cgdol]
-let cp = cp + @n.xcore.xmbp1.nsg13_lv_nmos[cjd] + @n.xcore.xmbp1.nsg13_lv_nmos[cgdol]
-let cp = cp + @n.xcore.xmcp1.nsg13_lv_nmos[cjd] + @n.xcore.xmcp1.nsg13_lv_nmos[cgdol]
-let cp = cp + @n.xcore.xmtp2.nsg13_lv_nmos[cjd] + @n.xcore.xmtp2.nsg13_lv_nmos[cgdol]
-let cp = cp + @n.xcore.xmbp2.nsg13_lv_nmos[cjd] + @n.xcore.xmbp2.nsg13_lv_nmos[cgdol]
-let cp = cp + @n.xcore.xmcp2.nsg13_lv_nmos[cjd] + @n.xcore.xmcp2.nsg13_lv_nmos[cgdol]
-let cp = cp + @n.xcore.xmtp3.nsg13_lv_nmos[cjd] + @n.xcore.xmtp3.nsg13_lv_nmos[cgdol]
-let cp = cp + @n.xcore.xmbp3.nsg13_lv_nmos[cjd] + @n.xcore.xmbp3.nsg13_lv_nmos[cgdol]
-let cp = cp + @n.xcore.xmcp3.nsg13_lv_nmos[cjd] + @n.xcore.xmcp3.nsg13_lv_nmos[cgdol]
+* the drawn core's SUMP less Cf and the four units of set A, plus the OTA's input
+* gate and the wire to it
+ac lin 1 1e6 1e6
+let csum = abs(imag(i(vcsp)))/(2*pi*1e6)
+let cf = abs(imag(i(vcop)))/(2*pi*1e6)
+set csum = $&csum
+set cf = $&cf
+setplot previous
+let cf = $cf
+let cu = @c.xcref.c1[capacitance]
+let cp = $csum - cf - 4*cu
+let cp = cp + @n.xota.xmin.nsg13_lv_pmos[cgg] + @cwsump[capacitance]
 let cp_ff = cp*1e15
+let cu_ff = cu*1e15
+let cf_ff = cf*1e15
 echo "sum_parasitic_ff = $&cp_ff"
-
-* ---- unit and feedback capacitance ------------------------------------------------
-let cu = @c.xcore.xcup0.c1[capacitance]
-let cf = @c.xcore.xcfp0.c1[capacitance] + @c.xcore.xcfp1.c1[capacitance]
-let cf = cf + @c.xcore.xcfp2.c1[capacitance] + @c.xcore.xcfp3.c1[capacitance]
+echo "unit_ff = $&cu_ff"
+echo "feedback_ff = $&cf_ff"
 
 set cu = $&cu
 set cf = $&cf

@@ -46,8 +46,8 @@ CLP outp 0 0.3p
 CLN outn 0 0.3p
 
 * ---- estimated wire loads, as in fas_top ---------------------------------------
-CWSUMP sump 0 60f
-CWSUMN sumn 0 60f
+CWSUMP sump 0 10f
+CWSUMN sumn 0 10f
 CWOUTP outp 0 30f
 CWOUTN outn 0 30f
 
