@@ -18,8 +18,6 @@ VTM1 TM1 0 0
 .tran 0.5n 230n uic
 
 .control
-* as conv
-set xtrtol=14
 run
 rusage totiter tranpoints
 * ngspice's own timers read wall time; the CPU time is the process's own

@@ -25,7 +25,8 @@ set devices {
 set bootstrapped_cells {fas_cmfb fas_top}
 set bootstrapped_nodes {0.45 0.7}
 set bootstrapped_budget 1000
-set corners {ss_cold ss_hot}
+# the crossings run other corners: tclsh tests/ron/run_ron.tcl ff_low ss_bcs
+set corners [expr {[llength $argv] ? $argv : {ss_cold ss_hot}}]
 # current through a switch at its budget
 set test_current 10e-6
 set passed 0
