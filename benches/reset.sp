@@ -19,8 +19,6 @@ VTM1 TM1 0 0
 .tran 0.5n 2.31u uic
 
 .control
-* truncation tolerance 14 (XSPICE sets 7), checked against a reltol 1e-4 run in runs/
-set xtrtol=14
 run
 rusage totiter tranpoints
 * ngspice's own timers read wall time; the CPU time is the process's own
