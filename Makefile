@@ -7,7 +7,7 @@ LAYOUT  := build/layout/fas_core.gds
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout sim test abtest frame reset tolerance crossings clean
+.PHONY: all rtl layout sim test abtest frame reset mismatch tolerance crossings clean
 
 all: rtl
 
@@ -40,6 +40,10 @@ test: rtl layout
 # ---- whole-circuit runs outside CI, recorded in runs/ (CORNERS=tt,ss SAMPLES=0 narrow them) ---
 abtest frame reset: rtl layout
 	tclsh scripts/long.tcl $@ "$(CORNERS)" "$(SAMPLES)"
+
+# ---- the transfer with ten mismatch samples at typical, recorded in runs/ ------------------
+mismatch: rtl layout
+	tclsh scripts/long.tcl ota_tran tt 10
 
 # ---- a whole-circuit bench against a reltol 1e-4 run (BENCH=conv CORNER=tt) -----------
 tolerance: rtl layout
