@@ -36,8 +36,9 @@ table of results or in ``signoff/pending``.
      - fas_bsw for the OUTP-OUTN short and the CMFB's output-side switches; the reset no longer
        touches VCMO. The CMFB's switches on VCMO, VBREF and VCTRL are long-channel NMOS, because
        a bootstrapped switch's charge draw offset the common mode. They miss their budget at ss
-       (53 to 234 kohm against 17 kohm at -40 C, listed in ``signoff/pending``), which slows the
-       CMFB's start-up there; the benches skip 400 ns of start-up.
+       (53 to 234 kohm against 17 kohm at -40 C, listed in ``signoff/pending``). Start-up no
+       longer waits on them: the common-mode preset drives VCTRL continuously until its
+       release (R7).
      - ``tests/ron`` (every switch type at ss, -40 C and 125 C); the ss rows of conv.
    * - F3
      - A fixed 10 uA mirror leaves gm 21 % low at 125 C; settling takes 8.3 to 9.4 ns.
@@ -49,7 +50,8 @@ table of results or in ``signoff/pending``.
        OTA's common-mode error loads VCMO.
      - major
      - Cf stays wired; reset holds SUMP and SUMN at VCMI and shorts OUTP to OUTN.
-     - ota_tran starts from the reset state. The mismatch run of ota_tran is pending.
+     - ota_tran starts from the reset state; the recorded mismatch run of ota_tran (``make
+       mismatch``, ten samples at tt, in ``runs/``).
    * - F5
      - vld flags a set whose life crossed a reset release or a mode change.
      - major
@@ -60,19 +62,21 @@ table of results or in ``signoff/pending``.
    * - F6
      - The CI time was under-counted.
      - major
-     - Measured on the first circuit: about 14 CPU-minutes a record of 1.67 us, not 2. The
-       three-record benches alias and abtest run by make targets until a record is cheaper.
-     - The README's CPU section; the CI wall time printed by ``.ci/run``.
+     - Measured on the first circuit: about 14 CPU-minutes a record of 1.67 us, not 2. alias
+       now runs in CI at its own truncation tolerance; abtest runs by a make target.
+     - The README's cost section; the CI wall time printed by ``.ci/run``.
    * - F7
      - Each rejection allowance alone spent the whole margin.
      - minor
      - Joint allowances of 0.7 % and 4.5 ps (31 dB), 0.35 % and 2 ps (33 dB).
-     - rejection_250, rejection_300 (``make alias``); the model's tap printout is pending.
+     - rejection_250 and rejection_300 in CI; the core bench prints each unit's weight and
+       instant; the model's tap printout is pending.
    * - F8
      - vld ended on the edge at which the reset starts.
      - minor
      - The next stage takes the output at the rising CLK edge inside vld.
-     - conv, alias and abtest take their samples at that edge.
+     - conv, alias and abtest take their samples from that edge (the next stage's held value,
+       R4).
    * - F9
      - The OTA input stack had 10 to 40 mV to spare at ss, -40 C.
      - minor
@@ -156,7 +160,7 @@ table of results or in ``signoff/pending``.
      - major
      - The lever is points per edge and tolerances where the figures hold: conv and alias run
        at their own truncation tolerances, checked against reltol 1e-4 runs, and the drawn
-       core has one or two fingers a device. The 15 M budget is not met (design failure N1).
+       core has one or two fingers a device. The 15 M budget is not met (design failure 22).
      - Each whole-circuit bench prints its iterations, time points, MOS count, CPU seconds and
        device evaluations per microsecond; the README's cost section.
    * - R11
@@ -172,4 +176,5 @@ table of results or in ``signoff/pending``.
        of rejection at ff.
      - critical
      - VCMI is the input common mode, 0.25 V, so the held right plates stay at 0.15 to 0.35 V.
-     - Bench core at ss and ff (recorded in ``runs/``); rejection_250 and rejection_300 at ff.
+     - Bench core at ss and ff (``make crossings`` and the core's record in ``runs/``);
+       rejection_250 and rejection_300 at ff; design failure 18.

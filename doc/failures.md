@@ -153,7 +153,9 @@ VCMI at 0.15 V, had already given 160 mV for a 200 mV transfer. At 0.15 V the sa
 returned 44 uA into VCMI. Fix: VCMI at the input common mode, 0.25 V, from a 5/11 tap of the
 VCMO divider through an NMOS sink in a two-stage loop. The right plates stay at 0.15 V and
 above, the sampler returns about 11 uA, ota_tran gives 187 mV at ff, 125 C, and conv gives
-74.6, 64.1 and 63.7 dB SNDR at tt, ss and ff.
+74.6, 64.1 and 63.7 dB SNDR at tt, ss and ff. The drawn core's own bench had shown the same
+leak: at ff it gave 19.4 to 20.2 dB of rejection with VCMI at 0.15 V and 34.3 dB with it at
+0.25 V (extracted, nominal).
 
 ## 19. Bias settling in 330 to 660 ns
 
@@ -181,3 +183,38 @@ at every corner.
 With the VCMI buffer and the replica loop in fas_bias, ota_ac's operating point failed at ss,
 -40 C after gmin and source stepping. Fix: the OTA benches give VCMI, the buffer's gate node and
 VBREF their levels with .nodeset.
+
+## 22. Whole circuit three times too costly to simulate (open)
+
+conv at tt cost 45 M device evaluations (Newton iterations times MOS instances) per simulated
+microsecond against a budget of 15 M, so alias, abtest and conv at every corner with mismatch
+would take CI past 120 minutes. About 40 % of the iterations went to the clock path alone: the
+pulse source's two breakpoints per edge each cut the time step to a tenth. Three attempts, each
+on conv at tt against a reltol 1e-4 run of the same circuit (62.9 dB SNDR, 64.2 dB SFDR,
+-0.185 dB gain at the time):
+1. A tanh clock source with the same 50 ps edges and no breakpoints. The clock path alone fell
+   from 2,186 to 808 iterations a frame, but the solver stepped across whole clock edges in
+   0.5 ns steps, and SNDR fell to 49 dB at truncation tolerance 14 and 39 dB at 28, even with
+   a breakpoint 60 ps ahead of each edge. Dropped.
+2. The truncation tolerance per bench (ngspice's trtol, which XSPICE sets to 7). At 14 the
+   iterations fell by 24 % with SNDR 59.7 dB and the error in the A/B spur bin at -79 dBc; at
+   28 by 36 % with SNDR 55.7 dB and the gain within 0.02 dB. Kept for alias at 28, whose
+   rejection is a ratio of gains; conv, whose SNDR read 15 dB low at 14 on the final circuit,
+   and abtest, whose spurs reach -80 dBc, keep 7.
+3. Fewer events and devices, each on a two-frame deck at tt: no next-stage switching -4 %, the
+   sequencer's outputs with no added delay -4 %, the phase generator's and the drivers' RC
+   delays removed -3 % and -4 %, device bypass and a larger iteration limit 0 %, a 0.25 ns or
+   1 ns step limit -2 % and +7 %. None reached 5 %, and the RC delays set the non-overlap and
+   the late track start that the F1 tests require.
+
+The drawn core then raised the MOS count from 362 to 468 (entry 17); drawn again, it gives
+403 with the start-up preset. The budget stays unmet: the README's cost section gives each
+bench's figures, and abtest runs outside CI.
+
+## 23. Sequencer cosimulation out of step
+
+A whole-circuit run at truncation tolerance 14 printed 'time reversal in Icarus Shim VPI'
+before every transfer and stopped at 1.02 us. The 150 ps output delay sat in the Verilog
+wrapper, so Icarus ran ahead of ngspice to each output event, and when ngspice then rejected a
+step it asked for a time Icarus had passed. Fix: the wrapper has no delay, and d_cosim's own
+delay parameter, which XSPICE can roll back, carries the 150 ps.
