@@ -64,9 +64,12 @@ if {[llength $passes] + [llength $failures] == 0} {append text ", no case ran"}
 verdict own $ok $text
 
 # ---- sign-off, each configuration whole ------------------------------------------------
+# Half again as many runs as cores: alias's nine runs are the longest, and with
+# one a core the ninth would wait for a whole run to end
+set jobs [expr {[exec nproc] * 3 / 2}]
 foreach config [lsort [glob signoff/*.toml]] {
     if {[string match *.limits.toml $config]} continue
-    lassign [run signoff run $config] status output
+    lassign [run signoff run $config -j $jobs] status output
     set last [lindex [split [string trim $output] \n] end]
     set ok [expr {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $last]}]
     verdict "signoff [file rootname [file tail $config]]" $ok ": $last"
