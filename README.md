@@ -12,21 +12,24 @@ low IF (250.78125 and 300.78125 MHz) are rejected. The specification's corners a
 ## 1. Block diagram
 
 ```
- INP,INN ----------------------------+  fas_core: 8 units x (P,N)  | SUMP,SUMN  fas_ota      OUTP,OUTN
- (CM 0.25 V, 0.4 Vpp differential)   |  Cu 250 fF, input, bottom-  |---------> folded -----+--> next stage
-                                     |  plate, hold and transfer   |<--------- cascode     |
- CLK -> fas_clkin --CLKI--+          |  switches; Cf = 4 Cu; SUM   |    Cf       ^ VCTRL   +-- fas_bsw: OUTP-OUTN
-            |             |          |  reset to VCMI              |             |              short in reset
-            CLKD          v          +-----------------------------+        fas_cmfb (P1, P2)
+ INP,INN ----------------------------+  fas_core (drawn): 8 units   | SUMP,SUMN  fas_ota      OUTP,OUTN
+ (CM 0.25 V, 0.4 Vpp differential)   |  x (P,N), Cu 250 fF, input,  |---------> folded -----+--> next stage
+                                     |  bottom-plate, hold and      |<--------- cascode     |
+ CLK -> fas_clkin --CLKI--+          |  transfer switches; Cf = 4 Cu|    Cf       ^ VCTRL   +-- fas_bsw: OUTP-OUTN
+            |             |          |  SUM reset to VCMI           |             |              short in reset
+            CLKD          v          +------------------------------+        fas_cmfb (P1, P2, PRESET)
             v        fas_udrv x 8 (latched sampling edge) -> BP, IN, HOLD
  RST_N, TM[1:0] -> fas_seq (SystemVerilog) -> TRK, SMP (per unit); XFA, XFB, RCFW -> fas_phgen -> XA, XB, RCF, P1, P2
- IREF 10 uA -> fas_bias -> VBP, VBPC, VBNC, VBN (OTA), VBREF (CMFB), VCMI 0.15 V, VCMO 0.55 V
+                                           -> PRESET (common-mode preset while RST_N is low and one frame after)
+ IREF 10 uA -> fas_bias -> VBP, VBPC, VBNC, VBN (OTA), VBREF (CMFB), VCMI 0.25 V (buffered), VCMO 0.55 V
 ```
 
 Each analog block is one hand-written SPICE subcircuit in `cells/`, with the reasons for its
 sizes beside its devices. `cells/fas_top.sp` connects them, holds the reset short and the
-estimated wire loads of every block, and takes the sequencer as the subcircuit `fas_seq`, which
-the benches define as the RTL in ngspice's d_cosim (`benches/fas_seq_rtl.sp`).
+estimated loads of the wires between the blocks, and takes the sequencer as the subcircuit
+`fas_seq`, which the benches define as the RTL in ngspice's d_cosim (`benches/fas_seq_rtl.sp`).
+The sampler core is also drawn: `layout/fas_core.tcl` places the kit's device generators in
+Magic, and every whole-circuit bench simulates the core extracted from that layout.
 
 | block | function |
 |---|---|
@@ -35,68 +38,75 @@ the benches define as the RTL in ngspice's d_cosim (`benches/fas_seq_rtl.sp`).
 | fas_clkin | CLK receiver, CLKI driver for the eight drivers, CLKD to the sequencer taken from the CLKI net |
 | fas_phgen | non-overlapping XA, XB and RCF; P1 (either transfer) and P2 (reset) for the CMFB |
 | fas_ota | folded cascode, PMOS input at VCMI with its n-well at the pair's source, NMOS sinks under VCTRL |
-| fas_cmfb | switched-capacitor CMFB: 50 fF sense and 30 fF refresh capacitors |
-| fas_bias | mirrors from IREF; VCMI and VCMO from mirrored currents into rppd; VBREF from a half-circuit replica of the OTA |
+| fas_cmfb | switched-capacitor CMFB (50 fF sense, 30 fF refresh capacitors) and a continuous-time preset transconductor that holds the common-mode loop closed while PRESET is high |
+| fas_bias | mirrors from IREF with a start-up that brings the PMOS gates down fast; VCMI from a buffer at the input common mode (0.25 V); VCMO from a mirrored current into rppd; VBREF from a half-circuit replica of the OTA |
 | fas_bsw | bootstrapped NMOS switch for nodes above 0.4 V |
-| fas_seq | phase sequencer (`rtl/fas_seq.sv`): per-unit TRK and SMP, XFA, XFB, RCFW, VLD, all registered on the falling CLK edge |
+| fas_seq | phase sequencer (`rtl/fas_seq.sv`): per-unit TRK and SMP, XFA, XFB, RCFW, VLD and PRESET, all registered on the falling CLK edge |
 
 The core's ports differ from the plan in one point: HOLD0 to HOLD7 replace the left-plate short
 of the transfer, because a floating left plate was kicked below ground when IN fell (design
 failure 3 in `doc/failures.md`). fas_phgen has no CLKI port, since every phase edge comes from
-the sequencer's falling-edge registers.
+the sequencer's falling-edge registers. VCMI is 0.25 V, the input common mode, not the plan's
+0.15 V: at ff, 125 C the held right plates sat at 2 VCMI - Vin, down to -0.12 V, and their off
+switches drained the samples (design failure 18).
+
+### 1.1 The drawn core
+
+![fas_core layout](doc/fas_core_layout.png)
+
+`make layout` runs `layout/fas_core.tcl` in Magic and writes `build/layout/fas_core.gds`; the
+picture (`make doc/fas_core_layout.png`, KLayout's batch mode) is drawn from it. The 24
+capacitors of each side (8 Cu and 4 Cf units) stand in one common-centroid array with the sets A
+and B interleaved and Cf in the centre, P and N mirrored, inside a ring of dummy capacitors tied
+to VSS; each unit's switches sit beside its capacitors in one orientation, with equal wires to
+SUM and from the drivers. `signoff run signoff/fas_core.toml` checks DRC, LVS and the extraction
+and measures core_rejection on the extracted core: {{CORE}}
 
 ## 2. Results
 
-The table gives each row of the specification with its worst figure over the corners that the
-row names, from `signoff run signoff/sampler.toml` on commit b873a62 (2026-12-20), every figure
-from the schematic with estimated wire loads; it is printed by `tclsh scripts/results.tcl` from
-that run. Rows marked pending stand in `signoff/pending` with their reasons; alias and
-abtest run outside CI (section 2.1), and their recorded figures are in `runs/`.
+The table gives each row of the specification with its worst figure over the corners and
+mismatch samples that the row names, from `signoff run signoff/sampler.toml` on commit 5000988
+(2026-12-21; no circuit, bench or library file has changed since), printed by
+`tclsh scripts/results.tcl` from that run. Every whole-circuit row (main_typical, main_corners,
+startup, rejection_250, rejection_300, sfdr) simulates the core extracted from its layout with
+the other blocks from their schematics and the estimated wire loads between them; signoff's
+status column calls this "on the schematic" because seven of the eight blocks are. The OTA rows
+and noise simulate the OTA, CMFB and bias from their schematics (noise with the extracted core's
+capacitances). Rows marked pending stand in `signoff/pending` with their reasons.
 
-| row | limit | worst | corner | status |
-|---|---|---|---|---|
-| main_typical | at least 40 dB | 65.66 dB | tt | met on the schematic |
-| main_corners | at least 40 dB | 56.497 dB | ss | met on the schematic |
-| rejection_250 | at least 30 dB | - | - | pending: not measured |
-| rejection_300 | at least 30 dB | - | - | pending: not measured |
-| sfdr | at least 50 dB | 57.313 dB | ss | met on the schematic |
-| ota_settling | at most 8 ns | 6.3719 ns | ss temp=125 | met on the schematic |
-| ota_phase_margin | at least 60 deg | 84.458 deg | ff temp=-40 | met on the schematic |
-| cm_phase_margin | at least 60 deg | 113.76 deg | ss temp=-40 | met on the schematic |
-| noise | at most 60 nV/rtHz | 57.664 nV/rtHz | tt | met on the schematic |
-| power | at most 3.2 mW | - | - | pending: not measured |
-| ab_prediction | at most 3 dB | - | - | pending: not measured |
-| model_agreement | at most 0.2 dB | - | - | pending: not measured |
-| logic_bench | at most 0 | 0 | tt | met |
-| logic_reset | at most 0 | 0 | tt | met |
-| logic_route | at most 0 | - | - | pending: not measured |
-| logic_setup_slack | at least 0 ns | - | - | pending: not measured |
-| logic_hold_slack | at least 0 ns | - | - | pending: not measured |
-| rejection_250_stretch | at least 33 dB | - | - | not measured (stretch) |
-| rejection_300_stretch | at least 33 dB | - | - | not measured (stretch) |
-| ab_spur_model | at least 60 dB | - | - | not measured (stretch) |
+{{TABLE}}
 
-At typical the whole circuit converts with 65.7 dB SNDR, 65.9 dB SFDR and -0.18 dB passband
-gain; at ss, -40 C, 1.08 V with 56.5 dB and 57.3 dB; at ff, 125 C, 1.32 V with 59.9 dB and
-60.0 dB (conv, the same run). The nominal circuit at tt, outside CI, rejects the folding tones
-by 35.10 dB at 250.78125 MHz and 38.30 dB at 300.78125 MHz (alias), and its A/B spur is -94.0
-dBc measured against -99.5 dBc predicted from the test modes (abtest). With the row's eight
-mismatch seeds at tt, abtest measured A/B spurs of -79.2 to -60.8 dBc and predicted each within
-2.07 dB (ab_prediction met, outside CI). All from the schematic, recorded in `runs/`; alias has
-not run at the other corners or with mismatch yet.
+At typical the whole circuit converts with 59.6 dB SNDR, 59.7 dB SFDR and -0.23 dB passband
+gain; at ss, -40 C, 1.08 V with 59.0 and 60.6 dB; at ff, 125 C, 1.32 V with 57.3 and 58.4 dB
+(conv, the same run). The largest spur at every corner is the A/B spur at 24.22 MHz (bin 31 of
+64), -59.7 dBc at tt: the two sets' gains differ by about 0.2 %, which the drawn core's unequal
+wiring and the phases of the two sets leave; the schematic core of the landed design gave
+65.9 dB SFDR. Output settles from power-up within 60 to 80 ns of the reset release (startup;
+records start 200 ns after the release). The means over the record are VCMI 249.8 mV and VCMO
+548.7 mV at tt (239.9 and 525.8 mV at ss, 255.9 and 563.2 mV at ff). Rejection of the folding
+tones, three mismatch samples at each corner: 32.6 to 34.7 dB at 250.78125 MHz and 38.1 to
+42.6 dB at 300.78125 MHz.
+
+ab_prediction runs outside CI (section 2.1): {{AB}}
 
 ### 2.1 Simulation cost
 
-One whole-circuit record (power-up, 16 settling outputs and 64 recorded ones, 1.67 us) takes
-about 14 CPU-minutes of ngspice on the schematic (conv at tt: 56,000 time points, 210,000
-Newton iterations). Nearly all of it is device evaluation: each iteration evaluates about 360
-PSP transistors at roughly 9 us each, and the clock and driver edges need about 33 time points
-per ns. The whole-circuit benches already start from power-up without an operating point, save
-only the nodes they measure, and keep XSPICE from tightening the time step (`set xtrtol=7`).
-Because of this cost, the three-record benches alias and abtest are not in the CI
-configuration; `make alias` and `make abtest` run them and record their output in `runs/`.
-With conv at three corners, the OTA benches, the sequencer's benches and the own tests, `.ci/run`
-took 1,413 s of wall time on a clean clone on 8 cores.
+Every whole-circuit bench prints its Newton iterations, time points, MOS instances, CPU seconds
+and device evaluations (iterations times MOS instances) per simulated microsecond. Figures from
+the sign-off run above, one ngspice thread a run, 12 runs on 8 cores:
+
+{{COST}}
+
+The first circuit that converted cost 45.6 M device evaluations per microsecond (conv at tt:
+209,724 iterations, 55,951 time points, 362 MOS, 1.67 us); the plan's budget is 15 M. conv
+costs the same per microsecond today with 403 MOS instead of 362 (11 % fewer iterations a
+microsecond), so the budget is not met; design failure 22 gives the three attempts. What
+brought alias into CI is its truncation tolerance: alias runs at 28 against XSPICE's 7, 38 %
+fewer evaluations, and its rejection figures hold against a reltol 1e-4 run ({{TOL}}). abtest,
+whose spurs reach -80 dBc, keeps the default tolerance, and its eight runs would take CI past
+60 minutes, so it stays in `benches/long.toml` with its recorded run.
+
+`.ci/run` on a clean clone took {{CI}} of wall time on 8 cores.
 
 ## 3. Operation and interfaces
 
@@ -112,7 +122,7 @@ The pins of fas_top are listed in the following table.
 | VDDA, VDDD, VSS | supply | OTA and bias; clocks, drivers, bootstraps and logic; ground |
 | INP, INN | input | IF input, CM 0.25 V set by the driver, 0.4 Vpp differential full scale, 50 ohm differential source |
 | CLK | input | 200 MHz, 0 to VDDD |
-| RST_N | input | asynchronous assert, released synchronously; the first valid output follows a full frame |
+| RST_N | input | asynchronous assert, released synchronously; the first valid output follows a full frame, and outputs from 200 ns after the release lie within 0.4 mV of their settled values (row startup) |
 | TM1, TM0 | input | 00 normal, 01 set A alone, 10 set B alone, 11 both sets sample and none transfers |
 | IREF | input | 10 uA into the pin |
 | OUTP, OUTN | output | differential, CM 0.55 V, return-to-reset |
@@ -133,17 +143,28 @@ N x 5 ns, and predicts the A/B spur at 24.21875 MHz as |GA - GB| / |GA + GB|.
 Two commands do all set-up on a fresh machine with the tools below:
 
 ```
-make sim     # the whole circuit from power-up at typical, the sequencer RTL in d_cosim; prints SNDR, SFDR and gain
+make sim     # the whole circuit from power-up at typical, the sequencer RTL in d_cosim; prints start-up, SNDR, SFDR, gain and cost
 make test    # tcltests, own tests, then `signoff run` on each configuration in signoff/, then signoff/pending
 ```
 
-`make alias` and `make abtest` run the three-record whole-circuit benches of `benches/long.toml`
-and record what they print in `runs/`; `CORNERS=tt` narrows them.
+Runs outside CI, each recorded in `runs/` with the commit and the command that made it:
+
+| command | what it runs |
+|---|---|
+| `make abtest CORNERS=tt` | the A/B test with the row's eight mismatch seeds (`benches/long.toml`) |
+| `make reset` | RST_N asserted again mid-frame at 610 ns, and the start-up after its release |
+| `make frame` | five frames from power-up at ss and ff, for the cost of the whole circuit |
+| `make mismatch` | ota_tran with ten mismatch samples at tt |
+| `make crossings` | each block's shortest bench at ff 125 C 1.08 V, ss with bcs passives and ff with wcs passives |
+| `make tolerance BENCH=conv CORNER=tt` | a whole-circuit bench at its own tolerances beside a reltol 1e-4 run |
+| `make layout`, `make doc/fas_core_layout.png` | the drawn core's GDS, and its picture |
 
 Tools: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, tclsh 8.6 with tcltest, make,
-the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. signoff judges every
-row of the specification; only a run whose last line is SIGNOFF PASS is signed off. `.ci/run`
-installs what Debian provides and checks that the rest is there.
+Magic, netgen and KLayout (with its Python module, for the layout picture only), the IHP SG13G2
+kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not
+carry. signoff judges every row of the specification; only a run whose last line is SIGNOFF PASS
+is signed off, and SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+`.ci/run` installs what Debian provides and checks that the rest is there.
 
 ## 5. Folders
 
@@ -152,10 +173,11 @@ installs what Debian provides and checks that the rest is there.
 | cells/ | one SPICE subcircuit a block, and fas_top |
 | rtl/ | the phase sequencer and its d_cosim wrapper |
 | tb/ | the sequencer's self-checking bench, reset test and runner |
-| benches/ | ngspice decks of the rows, their post scripts, the shared whole-circuit fixture, `long.toml` |
-| tcl/ | the measurement library fas_measure (coherent DFT, SNDR, SFDR, gain, settling, A/B prediction, phase margin, noise) |
-| tests/ | tcltests of the library (tests/tcl), own tests of the unit driver (tests/udrv) and of the switches (tests/ron), planted faults, test inputs (tests/cases) |
-| signoff/ | the locked limits, the configuration and the list of open items |
+| benches/ | ngspice decks of the rows and their post scripts, the shared whole-circuit fixture and next stage, and the configurations of the runs outside CI (`long.toml`, `crossings.toml`, `crossings_core.toml`) |
+| tcl/ | the measurement library fas_measure (coherent DFT, SNDR, SFDR, gain, held values, start-up, settling, A/B prediction, phase margin, noise, run cost) and fas_taps (the core bench's unit gains and rejection) |
+| layout/ | the core's Magic script and its picture's KLayout script |
+| tests/ | tcltests of the libraries (tests/tcl), own tests of the unit driver (tests/udrv) and of the switches (tests/ron), planted faults (tests/faults), test inputs (tests/cases) |
+| signoff/ | the locked limits, the configurations of the sampler and of the drawn core, and the list of open items |
 | scripts/ | the make targets |
-| doc/ | the review table and the design failures |
+| doc/ | the review table, the design failures and the layout picture |
 | runs/ | recorded long runs |
