@@ -158,11 +158,13 @@ table of results or in ``signoff/pending``.
    * - R10
      - The cost budget asked for fewer transistors than the functions need.
      - major
-     - The lever is points per edge and tolerances where the figures hold: conv and alias run
-       at their own truncation tolerances, checked against reltol 1e-4 runs, and the drawn
-       core has one or two fingers a device. The 15 M budget is not met (design failure 22).
+     - The lever is points per edge and tolerances where the figures hold: alias runs at
+       truncation tolerance 28 against XSPICE's 7, checked against a reltol 1e-4 run; conv and
+       abtest keep 7; the drawn core has one or two fingers a device. The 15 M budget is not
+       met (design failure 22), and abtest runs outside CI, with ab_prediction pending.
      - Each whole-circuit bench prints its iterations, time points, MOS count, CPU seconds and
-       device evaluations per microsecond; the README's cost section.
+       device evaluations per microsecond; the README's cost section; ``make tolerance``
+       (conv and alias at tt against reltol 1e-4, recorded in ``runs/``).
    * - R11
      - A tap-weight-only core row passes cores that fail rejection.
      - minor
