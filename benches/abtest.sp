@@ -16,12 +16,14 @@
 VSP SINP 0 sin(0.25 {ain} {fin} 0 0 0)
 VSN SINN 0 sin(0.25 {-ain} {fin} 0 0 0)
 
-* ---- modes: 00 until 1485 ns, 01 until 2805 ns, then 10 ----------------------------------
-VTM0 TM0 0 pwl(0 0 1485n 0 1485.05n {vddd} 2805n {vddd} 2805.05n 0)
-VTM1 TM1 0 pwl(0 0 2805n 0 2805.05n {vddd})
+* ---- modes: 00 until 1485 ns, 01 until 2825 ns, then 10 ----------------------------------
+* The normal record ends at 1480 ns; set A's 32 outputs run from 1580 to
+* 2820 ns (the first vld 60 ns after the change), set B's from 2920 to 4160 ns
+VTM0 TM0 0 pwl(0 0 1485n 0 1485.05n {vddd} 2825n {vddd} 2825.05n 0)
+VTM1 TM1 0 pwl(0 0 2825n 0 2825.05n {vddd})
 
 .save v(tm0) v(tm1)
-.tran 0.5n 4.15u uic
+.tran 0.5n 4.2u uic
 
 .control
 run

@@ -199,8 +199,12 @@ on conv at tt against a reltol 1e-4 run of the same circuit (62.9 dB SNDR, 64.2 
 2. The truncation tolerance per bench (ngspice's trtol, which XSPICE sets to 7). At 14 the
    iterations fell by 24 % with SNDR 59.7 dB and the error in the A/B spur bin at -79 dBc; at
    28 by 36 % with SNDR 55.7 dB and the gain within 0.02 dB. Kept for alias at 28, whose
-   rejection is a ratio of gains; conv, whose SNDR read 15 dB low at 14 on the final circuit,
-   and abtest, whose spurs reach -80 dBc, keep 7.
+   rejection is a ratio of gains. conv keeps 7: on the final circuit at tt it gives 59.55 dB
+   SNDR, 59.73 dB SFDR and -0.229 dB gain against 59.60 dB, 59.73 dB and -0.232 dB at reltol
+   1e-4 (`make tolerance BENCH=conv CORNER=tt`, recorded in runs/); at 14, on the same
+   drawn core a few commits earlier, it gave 58.67 dB, so 14 would cost it about 0.9 dB for a
+   quarter of its iterations, in a bench that is not CI's longest. abtest, whose spurs reach
+   -80 dBc, keeps 7.
 3. Fewer events and devices, each on a two-frame deck at tt: no next-stage switching -4 %, the
    sequencer's outputs with no added delay -4 %, the phase generator's and the drivers' RC
    delays removed -3 % and -4 %, device bypass and a larger iteration limit 0 %, a 0.25 ns or
@@ -218,3 +222,13 @@ before every transfer and stopped at 1.02 us. The 150 ps output delay sat in the
 wrapper, so Icarus ran ahead of ngspice to each output event, and when ngspice then rejected a
 step it asked for a time Icarus had passed. Fix: the wrapper has no delay, and d_cosim's own
 delay parameter, which XSPICE can roll back, carries the 150 ps.
+
+## 24. abtest's set-A record ran past the change to set B
+
+All eight seeds of `make abtest CORNERS=tt` on the drawn core were refused by the post script:
+"the record runs past the next mode change". The set-A record starts at the first output 60 ns
+after TM changes to 01 (one set life and the TM synchroniser); that output came at 1580 ns, so
+the 32nd came at 2820 ns, after TM changed to 10 at 2805 ns. The deck's change times had been
+set when the outputs of set A lay 20 ns earlier against the pins. Fix: TM changes to 10 at
+2825 ns, between two vld pulses, and the run lasts 4.2 us, so set B's record (2920 to 4160 ns)
+fits. The guard stays: a record that crosses a mode change is still refused.
