@@ -60,7 +60,15 @@ capacitors of each side (8 Cu and 4 Cf units) stand in one common-centroid array
 and B interleaved and Cf in the centre, P and N mirrored, inside a ring of dummy capacitors tied
 to VSS; each unit's switches sit beside its capacitors in one orientation, with equal wires to
 SUM and from the drivers. `signoff run signoff/fas_core.toml` checks DRC, LVS and the extraction
-and measures core_rejection on the extracted core: {{CORE}}
+and measures core_rejection on the extracted core: SIGNOFF PASS on
+commit 5000988 (zero DRC errors, an LVS match, 90 extracted transistors, 58,105 um2), with
+core_rejection 34.14 to 34.32 dB at tt over the row's three mismatch samples. The locked row
+names no corners, so signoff runs it at tt alone; `make crossings` runs the same bench at ss
+and ff with three samples each (33.16 to 34.44 dB) and, nominal, at the three crossing corners
+(33.77 to 34.19 dB), recorded in `runs/crossings.txt`. The core bench gives every unit's gain
+and sampling instant: at tt the units' gains lie within 0.27 % of each other and their
+instants within 0.7 ps, with set B's four units 0.04 to 0.12 % above set A's. The extraction
+is of capacitance only, signoff's default; wire resistance is not extracted.
 
 ## 2. Results
 
@@ -74,18 +82,56 @@ status column calls this "on the schematic" because seven of the eight blocks ar
 and noise simulate the OTA, CMFB and bias from their schematics (noise with the extracted core's
 capacitances). Rows marked pending stand in `signoff/pending` with their reasons.
 
-{{TABLE}}
+| row | limit | worst | corner | status |
+|---|---|---|---|---|
+| main_typical | at least 40 dB | 59.553 dB | tt | met on the schematic |
+| main_corners | at least 40 dB | 57.25 dB | ff | met on the schematic |
+| startup | at most 200 ns | 80.002 ns | tt | met on the schematic |
+| rejection_250 | at least 30 dB | 32.622 dB | ss sample 3 | met on the schematic |
+| rejection_300 | at least 30 dB | 38.141 dB | ff sample 2 | met on the schematic |
+| sfdr | at least 50 dB | 58.384 dB | ff | met on the schematic |
+| ota_settling | at most 8 ns | 7.1942 ns | ss temp=125 | met on the schematic |
+| ota_phase_margin | at least 60 deg | 85.213 deg | ff temp=-40 | met on the schematic |
+| cm_phase_margin | at least 60 deg | 108.19 deg | ss temp=-40 | met on the schematic |
+| replica_phase_margin | at least 60 deg | 88.932 deg | ff temp=-40 | met on the schematic |
+| noise | at most 60 nV/rtHz | 57.078 nV/rtHz | tt | met on the schematic |
+| power | at most 3.2 mW | - | - | pending: not measured |
+| ab_prediction | at most 3 dB | - | - | pending: not measured |
+| model_agreement | at most 0.2 dB | - | - | pending: not measured |
+| logic_bench | at most 0 | 0 | tt | met |
+| logic_reset | at most 0 | 0 | tt | met |
+| logic_route | at most 0 | - | - | pending: not measured |
+| logic_setup_slack | at least 0 ns | - | - | pending: not measured |
+| logic_hold_slack | at least 0 ns | - | - | pending: not measured |
+| rejection_250_stretch | at least 33 dB | 32.622 dB | ss sample 3 | missed on the schematic (stretch) |
+| rejection_300_stretch | at least 33 dB | 38.141 dB | ff sample 2 | met on the schematic (stretch) |
+| ab_spur_model | at least 60 dB | - | - | not measured (stretch) |
 
 At typical the whole circuit converts with 59.6 dB SNDR, 59.7 dB SFDR and -0.23 dB passband
 gain; at ss, -40 C, 1.08 V with 59.0 and 60.6 dB; at ff, 125 C, 1.32 V with 57.3 and 58.4 dB
 (conv, the same run). The largest spur at every corner is the A/B spur at 24.22 MHz (bin 31 of
-64), -59.7 dBc at tt: the two sets' gains differ by about 0.2 %, which the drawn core's unequal
-wiring and the phases of the two sets leave; the schematic core of the landed design gave
-65.9 dB SFDR. Output settles from power-up within 60 to 80 ns of the reset release (startup;
-records start 200 ns after the release). The means over the record are VCMI 249.8 mV and VCMO
-548.7 mV at tt (239.9 and 525.8 mV at ss, 255.9 and 563.2 mV at ff). Rejection of the folding
-tones, three mismatch samples at each corner: 32.6 to 34.7 dB at 250.78125 MHz and 38.1 to
-42.6 dB at 300.78125 MHz.
+64), -59.7 dBc at tt: the two sets' complex gains differ by about 0.2 %. The same run at reltol
+1e-4 gives the same spur (`runs/tolerance_conv_tt.txt`), so it is the circuit's; the core bench
+puts 0.04 to 0.12 % of gain difference between the sets in the drawn core (section 1.1), and
+where the rest comes from has not been traced. The first circuit, with the schematic core and
+VCMI at 0.15 V, gave 65.9 dB SFDR. Output settles from power-up within 60 to 80 ns of the reset
+release (startup; records start 200 ns after the release). The means over the record are VCMI
+249.8 mV and VCMO 548.7 mV at tt (239.9 and 525.8 mV at ss, 255.9 and 563.2 mV at ff). Rejection
+of the folding tones, three mismatch samples at each corner: 32.6 to 34.7 dB at 250.78125 MHz
+and 38.1 to 42.6 dB at 300.78125 MHz.
+
+Outside CI, with the commands of section 4, each recorded in `runs/` (schematic blocks with
+the extracted core, at tt unless named):
+- RST_N asserted again mid-frame at 610 ns: the outputs settle 80 ns after its release
+  (`make reset`).
+- ota_tran with ten mismatch samples at 27 C: settling 5.33 to 5.53 ns, every device at least
+  45 mV inside saturation, output common-mode error 5.5 to 8.8 mV (`make mismatch`).
+- The crossing corners (ff, 125 C, 1.08 V; ss, -40 C with bcs passives; ff, 125 C, 1.32 V with
+  wcs passives): every row met, worst conv 54.5 dB SNDR and 57.5 dB SFDR at ff, 125 C, 1.08 V,
+  ota_settling 6.72 ns, startup 80 ns (`make crossings`). Two findings stay listed in
+  `signoff/pending`: the OTA's VCTRL sinks leave saturation by 3.0 mV at ss with bcs passives,
+  125 C, and the CMFB's switches miss their Ron budgets there as at ss.
+- conv and alias against reltol 1e-4 runs (`make tolerance`), section 2.1.
 
 ab_prediction runs outside CI (section 2.1): {{AB}}
 
@@ -95,7 +141,19 @@ Every whole-circuit bench prints its Newton iterations, time points, MOS instanc
 and device evaluations (iterations times MOS instances) per simulated microsecond. Figures from
 the sign-off run above, one ngspice thread a run, 12 runs on 8 cores:
 
-{{COST}}
+| bench | in CI | simulated | truncation tolerance | Newton iterations | time points | CPU s a run | M evaluations / us |
+|---|---|---|---|---|---|---|---|
+| conv, first circuit (362 MOS, schematic core) | yes | 1.67 us | 7 | 209,724 | 55,951 | 800 | 45.6 |
+| conv, tt, ss, ff | yes | 1.67 us | 7 | 186,898 to 198,871 | 50,467 to 51,580 | 1,079 to 1,156 | 45.1 to 48.0 |
+| alias, 3 corners x 3 samples | yes | 4.05 us | 28 | 271,660 to 291,772 | 63,908 to 67,602 | 1,563 to 1,680 | 27.0 to 29.0 |
+| abtest, tt x 8 seeds | no | 4.2 us | 7 | {{ABITER}} | {{ABPTS}} | {{ABCPU}} | {{ABEVAL}} |
+| reset, tt | no | 2.31 us | 7 | 263,210 | 69,678 | 1,444 | 45.9 |
+| frame, ss and ff | no | 0.23 us | 7 | 24,165 to 25,791 | 6,573 to 6,741 | 150 to 159 | 42.3 to 45.2 |
+| conv at reltol 1e-4, tt | no | 1.67 us | 7 | 432,330 | 124,830 | 2,438 | 104.3 |
+
+All rows but the first have 403 MOS instances (the drawn core has 90). The CPU seconds are the
+ngspice process's own, taken with more runs than cores, so they read high against a quiet
+machine; the first row's is from one run on this machine type.
 
 The first circuit that converted cost 45.6 M device evaluations per microsecond (conv at tt:
 209,724 iterations, 55,951 time points, 362 MOS, 1.67 us); the plan's budget is 15 M. conv
