@@ -7,7 +7,7 @@ LAYOUT  := build/layout/fas_core.gds
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout sim test abtest frame reset mismatch tolerance crossings clean
+.PHONY: all rtl layout sim test abtest frame reset core_rc mismatch tolerance crossings clean
 
 all: rtl
 
@@ -37,8 +37,8 @@ sim: rtl layout
 test: rtl layout
 	tclsh scripts/test.tcl
 
-# ---- whole-circuit runs outside CI, recorded in runs/ (CORNERS=tt,ss SAMPLES=0 narrow them) ---
-abtest frame reset: rtl layout
+# ---- long runs outside CI, recorded in runs/ (CORNERS=tt,ss SAMPLES=0 narrow them) ---------
+abtest frame reset core_rc: rtl layout
 	tclsh scripts/long.tcl $@ "$(CORNERS)" "$(SAMPLES)"
 
 # ---- the transfer with ten mismatch samples at typical, recorded in runs/ ------------------

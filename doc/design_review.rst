@@ -6,7 +6,7 @@ falsealias_sampler: design review
 ==============================
 
 The plan was reviewed before design by reviewers who had only the specification and the plan,
-the project added its own cases R1 to R3 and R12, and the first circuit that converted was
+the project added its own cases R1 to R3, R12 and R13, and the first circuit that converted was
 reviewed again (R4 to R11). Each row gives the failing case as found, its
 severity, the fix, and the test or run that covers it. A run named here is in the README's
 table of results or in ``signoff/pending``.
@@ -180,3 +180,14 @@ table of results or in ``signoff/pending``.
      - VCMI is the input common mode, 0.25 V, so the held right plates stay at 0.15 to 0.35 V.
      - Bench core at ss and ff (``make crossings`` and the core's record in ``runs/``);
        rejection_250 and rejection_300 at ff; design failure 18.
+   * - R13
+     - signoff extracts the drawn core's capacitance alone. With the wires' resistance
+       extracted too, the core bench gave 28.6 dB of rejection at 250.78125 MHz at tt, and the
+       units' sampling instants lay 39 ps apart: the input buses were 0.3 um of Metal3 fed from
+       one end.
+     - major
+     - INP and INN also run on 4 um of TopMetal1, tapped at every input switch: the instants
+       now lie within 8 ps, but the rejection is 29.0 dB, under 30 dB; the rest is not traced
+       and the case is listed in ``signoff/pending``.
+     - ``make core_rc`` (the core bench on the extraction with resistance, recorded in
+       ``runs/``).

@@ -68,7 +68,13 @@ and ff with three samples each (33.16 to 34.44 dB) and, nominal, at the three cr
 (33.77 to 34.19 dB), recorded in `runs/crossings.txt`. The core bench gives every unit's gain
 and sampling instant: at tt the units' gains lie within 0.27 % of each other and their
 instants within 0.7 ps, with set B's four units 0.04 to 0.12 % above set A's. The extraction
-is of capacitance only, signoff's default; wire resistance is not extracted.
+is of capacitance only, signoff's default, and every row is judged on it. With the wires'
+resistance extracted too (`make core_rc`, `runs/core_rc_tt_s0.txt`) the core bench gives 29.0 dB
+at tt, under the row's 30 dB: the plate nets carry 37 to 50 ohm and the input tree 25 to 36
+ohm, and the units sample 46 to 54 ps late instead of 18 ps. The input buses run on 4 um of
+TopMetal1 over their Metal3 for this reason (with Metal3 alone: 28.6 dB and instants 39 ps
+apart); what takes the rest of the rejection is not traced, and the case is listed in
+`signoff/pending`.
 
 ## 2. Results
 
@@ -133,7 +139,12 @@ the extracted core, at tt unless named):
   125 C, and the CMFB's switches miss their Ron budgets there as at ss.
 - conv and alias against reltol 1e-4 runs (`make tolerance`), section 2.1.
 
-ab_prediction runs outside CI (section 2.1): {{AB}}
+ab_prediction runs outside CI (section 2.1) and is missed on the drawn core: with the row's
+eight mismatch seeds at tt (`make abtest CORNERS=tt`, `runs/abtest_tt.txt`, commit 606829a,
+before the input buses gained TopMetal1), the normal mode's A/B spur measured -64.6 to
+-57.1 dBc and the test modes predicted -71.8 to -57.5 dBc, so the prediction errs by 0.39 to
+7.18 dB against 3 dB (two seeds outside). Every prediction is low: the normal mode carries an
+A/B spur near -60 dBc that a set working alone does not show (design failure 25).
 
 ### 2.1 Simulation cost
 
@@ -146,7 +157,7 @@ the sign-off run above, one ngspice thread a run, 12 runs on 8 cores:
 | conv, first circuit (362 MOS, schematic core) | yes | 1.67 us | 7 | 209,724 | 55,951 | 800 | 45.6 |
 | conv, tt, ss, ff | yes | 1.67 us | 7 | 186,898 to 198,871 | 50,467 to 51,580 | 1,079 to 1,156 | 45.1 to 48.0 |
 | alias, 3 corners x 3 samples | yes | 4.05 us | 28 | 271,660 to 291,772 | 63,908 to 67,602 | 1,563 to 1,680 | 27.0 to 29.0 |
-| abtest, tt x 8 seeds | no | 4.2 us | 7 | {{ABITER}} | {{ABPTS}} | {{ABCPU}} | {{ABEVAL}} |
+| abtest, tt x 8 seeds | no | 4.2 us | 7 | 467,030 to 488,720 | 124,140 to 130,230 | 2,624 to 2,729 | 44.8 to 46.9 |
 | reset, tt | no | 2.31 us | 7 | 263,210 | 69,678 | 1,444 | 45.9 |
 | frame, ss and ff | no | 0.23 us | 7 | 24,165 to 25,791 | 6,573 to 6,741 | 150 to 159 | 42.3 to 45.2 |
 | conv at reltol 1e-4, tt | no | 1.67 us | 7 | 432,330 | 124,830 | 2,438 | 104.3 |
@@ -156,13 +167,17 @@ ngspice process's own, taken with more runs than cores, so they read high agains
 machine; the first row's is from one run on this machine type.
 
 The first circuit that converted cost 45.6 M device evaluations per microsecond (conv at tt:
-209,724 iterations, 55,951 time points, 362 MOS, 1.67 us); the plan's budget is 15 M. conv
-costs the same per microsecond today with 403 MOS instead of 362 (11 % fewer iterations a
-microsecond), so the budget is not met; design failure 22 gives the three attempts. What
-brought alias into CI is its truncation tolerance: alias runs at 28 against XSPICE's 7, 38 %
-fewer evaluations, and its rejection figures hold against a reltol 1e-4 run ({{TOL}}). abtest,
-whose spurs reach -80 dBc, keeps the default tolerance, and its eight runs would take CI past
-60 minutes, so it stays in `benches/long.toml` with its recorded run.
+209,724 iterations, 55,951 time points, 362 MOS, 1.67 us); the plan's budget is 15 M. conv costs
+the same per microsecond today with 403 MOS instead of 362 (9 % fewer iterations a
+microsecond at tt), so the budget is not met; design failure 22 gives the three attempts. What brought
+alias into CI is its truncation tolerance: alias runs at 28 against XSPICE's 7, 38 % fewer
+evaluations. Its figures against a reltol 1e-4 run at tt (`runs/tolerance_alias_tt.txt`): 34.35
+dB at 250.78125 MHz and 39.26 dB at 300.78125 MHz, against 34.69 and 38.27 dB, so 0.34 dB low
+and 0.99 dB high, far inside the rows' margins (worst 32.6 and 38.1 dB against 30). conv keeps
+7, and at tt reads 59.55 dB SNDR, 59.73 dB SFDR and -0.229 dB gain against 59.60 dB, 59.73 dB
+and -0.232 dB at reltol 1e-4 (`runs/tolerance_conv_tt.txt`). abtest, whose spurs reach -80 dBc,
+keeps the default tolerance, and its eight runs would take CI past 60 minutes, so it stays in
+`benches/long.toml` with its recorded run.
 
 `.ci/run` on a clean clone took {{CI}} of wall time on 8 cores.
 

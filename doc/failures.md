@@ -232,3 +232,20 @@ the 32nd came at 2820 ns, after TM changed to 10 at 2805 ns. The deck's change t
 set when the outputs of set A lay 20 ns earlier against the pins. Fix: TM changes to 10 at
 2825 ns, between two vld pulses, and the run lasts 4.2 us, so set B's record (2920 to 4160 ns)
 fits. The guard stays: a record that crosses a mode change is still refused.
+
+## 25. A/B spur of the normal mode that the test modes do not predict (open)
+
+With the drawn core, abtest's eight seeds at tt (`make abtest CORNERS=tt`, runs/abtest_tt.txt)
+measured A/B spurs of -64.6 to -57.1 dBc in normal mode, and the test modes predicted -71.8 to
+-57.5 dBc: every prediction is low, by 0.39 to 7.18 dB, and two seeds miss the 3 dB of
+ab_prediction. The nominal circuit shows the same spur: conv's largest spur is bin 31 at
+-59.7 dBc at tt, -60.6 dBc at ss and -58.4 dBc at ff, and a reltol 1e-4 run gives the same, so
+it is the circuit's. The first circuit, with the schematic core and VCMI at 0.15 V, measured
+-94 dBc nominal and met the row with 2.07 dB. In a test mode one set works alone; in normal
+mode each set transfers while the other samples, so a coupling between the sets that differs
+between A and B adds to the spur in normal mode only. The core bench, which runs each unit
+alone, puts 0.04 to 0.12 % of gain difference between the sets in the drawn core, which
+accounts for about -66 dBc. Candidates not yet tested: XA runs next to the VCMI bus in the
+core's centre strip and XB one track further out, and the shared VCMI buffer takes both sets'
+kicks. No fix yet; ab_prediction stays listed with these figures.
+
