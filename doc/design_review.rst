@@ -186,8 +186,8 @@ table of results or in ``signoff/pending``.
        units' sampling instants lay 39 ps apart: the input buses were 0.3 um of Metal3 fed from
        one end.
      - major
-     - INP and INN also run on 4 um of TopMetal1, tapped at every input switch: the instants
-       now lie within 8 ps, but the rejection is 29.0 dB, under 30 dB; the rest is not traced
-       and the case is listed in ``signoff/pending``.
+     - None kept: INP and INN also on 4 um of TopMetal1 brought the instants within 9 ps but
+       the rejection only to 29.0 dB, and alias then stopped on its time step (design failure
+       26). The case is listed in ``signoff/pending``.
      - ``make core_rc`` (the core bench on the extraction with resistance, recorded in
        ``runs/``).

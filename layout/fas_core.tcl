@@ -152,11 +152,6 @@ set edge_vcmi [expr {$hold_y + 1.2}]
 foreach side {1 -1} {
     foreach {name y} $bus {hwire m3 [expr {$side * $y}] $strip_x $strip_end}
     hwire m3 [expr {$side * $inp}] $strip_x $strip_end
-    # INP and INN also on 4 um of TopMetal1, tapped at every input switch and at
-    # the port: 0.3 um of Metal3 alone left 34 to 98 ohm from the port to the
-    # units, and the units' sampling instants 39 ps apart
-    hwire m6 [expr {$side * $inp}] $strip_x $strip_end 4.0
-    stack [expr {$strip_x + 1.3}] [expr {$side * $inp}] 3 6
     hwire m3 [expr {$side * $edge_vcmi}] $strip_x $strip_end
     foreach y [list $centre_tie $edge_tie $outer_tie] {
         set y [expr {$side * $y}]
@@ -214,7 +209,6 @@ foreach token $columns position {0 1 2 3 4 5 6 7 8 9 10 11} {
         cut via1 $x [expr {$side * $inp}]
         cut m2 $x [expr {$side * $inp}] 0.4
         cut via2 $x [expr {$side * $inp}]
-        stack $x [expr {$side * $inp}] 3 6
         hwire m2 [expr {$side * ($input_y - 3)}] [expr {$x - 0.6}] $xc
         foreach sx [strips $x 2 D] {cut via1 $sx [expr {$side * ($input_y - 3)}]}
         stack $xc [expr {$side * ($input_y - 3)}] 2 4

@@ -69,11 +69,12 @@ and ff with three samples each (33.16 to 34.44 dB) and, nominal, at the three cr
 and sampling instant: at tt the units' gains lie within 0.27 % of each other and their
 instants within 0.7 ps, with set B's four units 0.04 to 0.12 % above set A's. The extraction
 is of capacitance only, signoff's default, and every row is judged on it. With the wires'
-resistance extracted too (`make core_rc`, `runs/core_rc_tt_s0.txt`) the core bench gives 29.0 dB
-at tt, under the row's 30 dB: the plate nets carry 37 to 50 ohm and the input tree 25 to 36
-ohm, and the units sample 46 to 54 ps late instead of 18 ps. The input buses run on 4 um of
-TopMetal1 over their Metal3 for this reason (with Metal3 alone: 28.6 dB and instants 39 ps
-apart); what takes the rest of the rejection is not traced, and the case is listed in
+resistance extracted too (`make core_rc`, `runs/core_rc_tt_s0.txt`) the core bench gives
+28.6 dB at tt, under the row's 30 dB: the units sample 48 to 87 ps late instead of 18 ps, and
+39 ps apart, since the input buses are 0.3 um of Metal3 fed from one end and each plate net
+carries tens of ohms. A trial with the input buses on 4 um of TopMetal1 as well brought the
+instants within 9 ps but the rejection only to 29.0 dB, and three of the nine alias runs then
+stopped on a time step too small, so it was not kept (design failure 26). The case is listed in
 `signoff/pending`.
 
 ## 2. Results
@@ -141,7 +142,7 @@ the extracted core, at tt unless named):
 
 ab_prediction runs outside CI (section 2.1) and is missed on the drawn core: with the row's
 eight mismatch seeds at tt (`make abtest CORNERS=tt`, `runs/abtest_tt.txt`, commit 606829a,
-before the input buses gained TopMetal1), the normal mode's A/B spur measured -64.6 to
+whose circuit is the final one), the normal mode's A/B spur measured -64.6 to
 -57.1 dBc and the test modes predicted -71.8 to -57.5 dBc, so the prediction errs by 0.39 to
 7.18 dB against 3 dB (two seeds outside). Every prediction is low: the normal mode carries an
 A/B spur near -60 dBc that a set working alone does not show (design failure 25).
@@ -149,8 +150,9 @@ A/B spur near -60 dBc that a set working alone does not show (design failure 25)
 ### 2.1 Simulation cost
 
 Every whole-circuit bench prints its Newton iterations, time points, MOS instances, CPU seconds
-and device evaluations (iterations times MOS instances) per simulated microsecond. Figures from
-the sign-off run above, one ngspice thread a run, 12 runs on 8 cores:
+and device evaluations (iterations times MOS instances) per simulated microsecond. conv and alias
+are from the sign-off run above (commit 5000988), the others from their records in `runs/`; one
+ngspice thread a run, with more runs than the 8 cores:
 
 | bench | in CI | simulated | truncation tolerance | Newton iterations | time points | CPU s a run | M evaluations / us |
 |---|---|---|---|---|---|---|---|
@@ -168,16 +170,16 @@ machine; the first row's is from one run on this machine type.
 
 The first circuit that converted cost 45.6 M device evaluations per microsecond (conv at tt:
 209,724 iterations, 55,951 time points, 362 MOS, 1.67 us); the plan's budget is 15 M. conv costs
-the same per microsecond today with 403 MOS instead of 362 (9 % fewer iterations a
-microsecond at tt), so the budget is not met; design failure 22 gives the three attempts. What brought
-alias into CI is its truncation tolerance: alias runs at 28 against XSPICE's 7, 38 % fewer
+the same per microsecond today with 403 MOS instead of 362 (9 % fewer iterations a microsecond
+at tt), so the budget is not met; design failure 22 gives the three attempts. What brought alias
+into CI is its truncation tolerance: alias runs at 28 against XSPICE's 7, 38 % fewer
 evaluations. Its figures against a reltol 1e-4 run at tt (`runs/tolerance_alias_tt.txt`): 34.35
 dB at 250.78125 MHz and 39.26 dB at 300.78125 MHz, against 34.69 and 38.27 dB, so 0.34 dB low
 and 0.99 dB high, far inside the rows' margins (worst 32.6 and 38.1 dB against 30). conv keeps
 7, and at tt reads 59.55 dB SNDR, 59.73 dB SFDR and -0.229 dB gain against 59.60 dB, 59.73 dB
-and -0.232 dB at reltol 1e-4 (`runs/tolerance_conv_tt.txt`). abtest, whose spurs reach -80 dBc,
-keeps the default tolerance, and its eight runs would take CI past 60 minutes, so it stays in
-`benches/long.toml` with its recorded run.
+and -0.232 dB at reltol 1e-4 (`runs/tolerance_conv_tt.txt`). abtest, whose spurs can lie near
+-80 dBc, keeps the default tolerance, and its eight runs would take CI past 60 minutes, so it
+stays in `benches/long.toml` with its recorded run.
 
 `.ci/run` on a clean clone took {{CI}} of wall time on 8 cores.
 

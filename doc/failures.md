@@ -245,7 +245,23 @@ it is the circuit's. The first circuit, with the schematic core and VCMI at 0.15
 mode each set transfers while the other samples, so a coupling between the sets that differs
 between A and B adds to the spur in normal mode only. The core bench, which runs each unit
 alone, puts 0.04 to 0.12 % of gain difference between the sets in the drawn core, which
-accounts for about -66 dBc. Candidates not yet tested: XA runs next to the VCMI bus in the
+accounts for about -66 dBc. Fitting each set's 32 outputs in the normal record and in its
+test-mode record at 0.78125 MHz (a one-off reading of the waveforms of seeds 1 and 7, not one of
+the project's measurements) gives each set 0.89 to 0.97 % more gain in normal mode than alone,
+and set B 0.07 % more of it than set A in both seeds: a coupling from the other set's work that
+is not alike for the two sets. Candidates not yet tested: XA runs next to the VCMI bus in the
 core's centre strip and XB one track further out, and the shared VCMI buffer takes both sets'
 kicks. No fix yet; ab_prediction stays listed with these figures.
+
+## 26. Input buses on TopMetal1: rejection barely moved, and alias stopped
+
+With the wires' resistance extracted (`make core_rc`), the core bench gave 28.6 dB of rejection
+at tt and sampling instants 39 ps apart: INP and INN are 0.3 um of Metal3 fed from one end, 34
+to 98 ohm from the port to the units. A trial on commit d783e3a ran both buses also on 4 um of
+TopMetal1, tapped at every input switch: the instants came within 9 ps (46 to 55 ps late), but
+the rejection only rose to 29.0 dB, so most of the loss is elsewhere (each plate net carries 37
+to 50 ohm; not traced further). In CI on that commit three of the nine alias runs (tt sample 1,
+ss sample 3, ff sample 3) stopped with "timestep too small" at node iref at truncation
+tolerance 28, where the same bench had run all nine on the layout before. The trial was taken
+back; the case stays listed in signoff/pending (core_rc) with the figure of the kept layout.
 
