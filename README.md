@@ -81,7 +81,8 @@ stopped on a time step too small, so it was not kept (design failure 26). The ca
 
 The table gives each row of the specification with its worst figure over the corners and
 mismatch samples that the row names, from `signoff run signoff/sampler.toml` on commit 5000988
-(2026-12-21; no circuit, bench or library file has changed since), printed by
+(2026-12-21; the final commit has the same circuit and CI benches, and its CI run repeats these
+figures), printed by
 `tclsh scripts/results.tcl` from that run. Every whole-circuit row (main_typical, main_corners,
 startup, rejection_250, rejection_300, sfdr) simulates the core extracted from its layout with
 the other blocks from their schematics and the estimated wire loads between them; signoff's
@@ -181,7 +182,10 @@ and -0.232 dB at reltol 1e-4 (`runs/tolerance_conv_tt.txt`). abtest, whose spurs
 -80 dBc, keeps the default tolerance, and its eight runs would take CI past 60 minutes, so it
 stays in `benches/long.toml` with its recorded run.
 
-`.ci/run` on a clean clone took {{CI}} of wall time on 8 cores.
+`.ci/run` on a clean clone of commit b99a86e, with the lock beside it, passed in 2,828 s of wall
+time on 8 cores (one `make core_rc` run shared the machine for its first 22 minutes); its
+sign-off run of the sampler ends SIGNOFF OPEN with only listed items open, and repeats the table
+above figure for figure. The run before it, on the same configuration, took 2,435 s.
 
 ## 3. Operation and interfaces
 
