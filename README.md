@@ -185,7 +185,7 @@ stays in `benches/long.toml` with its recorded run.
 `.ci/run` on a clean clone of commit b99a86e, with the lock beside it, passed in 2,828 s of wall
 time on 8 cores (one `make core_rc` run shared the machine for its first 22 minutes); its
 sign-off run of the sampler ends SIGNOFF OPEN with only listed items open, and repeats the table
-above figure for figure. The run before it, on the same configuration, took 2,435 s.
+above figure for figure.
 
 ## 3. Operation and interfaces
 
