@@ -2,7 +2,7 @@
 * fas_udrv.sp : unit driver with latched sampling edge
 * ==========================================================================
 
-.subckt fas_udrv CLKI TRK SMP BP IN HOLD VDDD VSS
+.subckt fas_udrv CLKI TRK SMP CLRN BP IN HOLD VDDD VSS
 
 * ---- sampling latch -------------------------------------------------------
 * SB is precharged high while TRK is low and pulled low by the rising CLKI edge
@@ -28,11 +28,17 @@ XMT2 NT1 TRKD VSS VSS sg13_lv_nmos w=3u l=0.13u
 XMT3 TRKLB TRK VDDD VDDD sg13_lv_pmos w=2u l=0.13u
 XMT4 TRKLB TRKD VDDD VDDD sg13_lv_pmos w=2u l=0.13u
 
-* ---- bottom-plate gate: BP = NOR(TRKLB, S) -----------------------------------
-* drives 22 um of switch gate plus the line; the S pull-down sets the sampling edge
+* ---- bottom-plate gate: BP = NOR(TRKLB AND CLRN, S) ----------------------------
+* drives 22 um of switch gate plus the line; the S pull-down sets the sampling edge.
+* CLRN low (an idle set in test mode) closes the bottom-plate and common-mode
+* switches while the input switches stay open: the right plates go to VCMI with
+* the left plates held there, as after a transfer. S is low by then, so a clear
+* can not reopen a sample; the clear path takes no part in the sampling edge
 XMB1 BP S VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XMB2 BP TRKLB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMB2 BP TRKLB NB2 VSS sg13_lv_nmos w=2u l=0.13u
+XMB5 NB2 CLRN VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMB3 BP TRKLB NB1 VDDD sg13_lv_pmos w=8u l=0.13u ng=2
+XMB6 BP CLRN NB1 VDDD sg13_lv_pmos w=2u l=0.13u
 XMB4 NB1 S VDDD VDDD sg13_lv_pmos w=8u l=0.13u ng=2
 
 * ---- input-switch gate: IN = NOR(TRKLB, S) ---------------------------------------

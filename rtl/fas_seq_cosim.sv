@@ -3,10 +3,13 @@
 // ==========================================================================
 // One input and one output vector: the d_cosim node lists map to the
 // vectors MSB first, so a deck lists [tm1 tm0 rst_n clk] and
-// [preset vld rcf xfb xfa smp7 .. smp0 trk7 .. trk0].
+// [clr_b_n clr_a_n preset vld rcf xfb xfa smp7 .. smp0
+// trk7 .. trk0].
 //
 //   din   bit   signal        dout  bit      signal
-//         3     tm[1]               20       preset
+//         3     tm[1]               22       clr_b_n
+//                                   21       clr_a_n
+//                                   20       preset
 //         2     tm[0]               19       vld
 //         1     rst_n               18       rcf
 //         0     clk                 17       xfb
@@ -21,11 +24,11 @@
 
 module fas_seq_cosim (
   input  logic [3:0]  din,
-  output logic [20:0] dout
+  output logic [22:0] dout
 );
 
   logic [7:0] trk, smp;
-  logic       xfa, xfb, rcf, vld, preset;
+  logic       xfa, xfb, rcf, vld, clr_a_n, clr_b_n, preset;
 
   fas_seq sequencer (
     .clk   (din[0]),
@@ -37,9 +40,11 @@ module fas_seq_cosim (
     .xfb   (xfb),
     .rcf   (rcf),
     .vld   (vld),
+    .clr_a_n(clr_a_n),
+    .clr_b_n(clr_b_n),
     .preset(preset)
   );
 
-  assign dout = {preset, vld, rcf, xfb, xfa, smp, trk};
+  assign dout = {clr_b_n, clr_a_n, preset, vld, rcf, xfb, xfa, smp, trk};
 
 endmodule

@@ -8,7 +8,8 @@
 // Every output is compared 1 ns after every falling edge, and preset also
 // 0.1 ns after every fall of rst_n. Each vld is also checked against the
 // sequencer's own trk record: every unit of the set tracked for two whole
-// intervals in the set's life, under one mode and with no reset.
+// intervals in the set's life, under one mode and with no reset. Each
+// idle window also clears its set (clr_a_n or clr_b_n low) and nothing else does.
 // Mismatches are written out first; the last line is the figure
 // seq.failures = N.
 `timescale 1ns/1ps
@@ -27,9 +28,10 @@ module fas_seq_tb;
   logic       rst_n = 1'b0;
   logic [1:0] tm = 2'b00;
   logic [7:0] trk, smp;
-  logic       xfa, xfb, rcf, vld, preset;
+  logic       xfa, xfb, rcf, vld, clr_a_n, clr_b_n, preset;
 
-  fas_seq dut (.clk, .rst_n, .tm, .trk, .smp, .xfa, .xfb, .rcf, .vld, .preset);
+  fas_seq dut (.clk, .rst_n, .tm, .trk, .smp, .xfa, .xfb, .rcf, .vld, .clr_a_n, .clr_b_n,
+               .preset);
 
   // clock: rising at 0, falling at 2.5 ns, period 5 ns
   always #2.5 clk = ~clk;
@@ -57,6 +59,7 @@ module fas_seq_tb;
   int withheld_a = 0;
   int withheld_b = 0;
   int idle_windows = 0;
+  int clears_seen = 0;
   int preset_releases = 0;   // after a reset in a run, not at power-up
   int power_up_release = 0;
   int late_presets = 0;
@@ -94,7 +97,8 @@ module fas_seq_tb;
   // model of every output at edge e
   task automatic model(input int e, output logic [7:0] m_trk, output logic [7:0] m_smp,
                        output logic m_xfa, output logic m_xfb, output logic m_rcf,
-                       output logic m_vld, output logic m_preset);
+                       output logic m_vld, output logic m_clr_a_n,
+                       output logic m_clr_b_n, output logic m_preset);
     int         f, start_a, start_b;
     logic       live_a, live_b, whole_a, whole_b;
     logic [1:0] tag_a, tag_b;
@@ -104,6 +108,8 @@ module fas_seq_tb;
     m_xfb = 1'b0;
     m_rcf = 1'b1;
     m_vld = 1'b0;
+    m_clr_a_n = 1'b1;
+    m_clr_b_n = 1'b1;
     m_preset = 1'b1;
     if (!running[e]) return;
     f = position[e];
@@ -138,6 +144,7 @@ module fas_seq_tb;
     if (f >= 3 && f <= 5) begin
       if (!live_a || tag_a == 2'b10) begin
         m_rcf = 1'b1;
+        m_clr_a_n = 1'b0;
         if (f == 3) idle_windows++;
       end else if (tag_a == 2'b00 || tag_a == 2'b01) begin
         m_xfa = 1'b1;
@@ -153,6 +160,7 @@ module fas_seq_tb;
     if (f == 7 || f == 0 || f == 1) begin
       if (!live_b || tag_b == 2'b01) begin
         m_rcf = 1'b1;
+        m_clr_b_n = 1'b0;
         if (f == 7) idle_windows++;
       end else if (tag_b == 2'b00 || tag_b == 2'b10) begin
         m_xfb = 1'b1;
@@ -205,7 +213,7 @@ module fas_seq_tb;
   always @(negedge clk) begin : check
     int         e;
     logic [7:0] m_trk, m_smp;
-    logic       m_xfa, m_xfb, m_rcf, m_vld, m_preset;
+    logic       m_xfa, m_xfb, m_rcf, m_vld, m_clr_a_n, m_clr_b_n, m_preset;
     e = edge_count;
     if (e >= EDGES) $fatal(1, "history full at edge %0d", e);
 
@@ -226,7 +234,7 @@ module fas_seq_tb;
     else
       accepted[e] = accepted[e - 1];
 
-    model(e, m_trk, m_smp, m_xfa, m_xfb, m_rcf, m_vld, m_preset);
+    model(e, m_trk, m_smp, m_xfa, m_xfb, m_rcf, m_vld, m_clr_a_n, m_clr_b_n, m_preset);
     edge_count = e + 1;
     -> modelled;
 
@@ -241,6 +249,9 @@ module fas_seq_tb;
     compare(e, "xfb", xfb, m_xfb);
     compare(e, "rcf", rcf, m_rcf);
     compare(e, "vld", vld, m_vld);
+    compare(e, "clr_a_n", clr_a_n, m_clr_a_n);
+    compare(e, "clr_b_n", clr_b_n, m_clr_b_n);
+    if (clr_a_n === 1'b0 || clr_b_n === 1'b0) clears_seen++;
     compare(e, "preset", preset, m_preset);
   end
 
@@ -370,9 +381,10 @@ module fas_seq_tb;
       failures++;
       $display("coverage: no vld withheld after a mode change");
     end
-    if (idle_windows == 0) begin
+    if (idle_windows == 0 || clears_seen == 0) begin
       failures++;
-      $display("coverage: no idle window");
+      $display("coverage: %0d idle windows, %0d intervals with a clear", idle_windows,
+               clears_seen);
     end
     if (power_up_release != 1 || preset_releases == 0) begin
       failures++;

@@ -24,7 +24,7 @@ RCK SCLK CLK 50
 * ---- receiver, one driver and the other seven drivers' load ----------------------
 XCLK CLK CLKI CLKD VDDD 0 fas_clkin
 CCLKI CLKI 0 150f
-XDRV CLKI 0 0 BP IN HOLD VDDD 0 fas_udrv
+XDRV CLKI 0 0 VDDD BP IN HOLD VDDD 0 fas_udrv
 CBP BP 0 40f
 CIN IN 0 250f
 CHOLD HOLD 0 25f

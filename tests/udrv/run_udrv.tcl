@@ -3,7 +3,8 @@
 # ==========================================================================
 # Usage: tclsh tests/udrv/run_udrv.tcl. Review F1: TRK's and SMP's edges
 # late by d = 0 to 1 ns after CLKI falls, each order, at tt (1.2 V, 27 C)
-# and ss (1.08 V, -40 C), one ngspice at a time. Prints one line a case,
+# and ss (1.08 V, -40 C), one ngspice at a time; and at each corner an idle
+# set's clear (clear_bench.sp). Prints one line a case,
 # then 'N passed, N failed'; exits 1 on any failure.
 
 fconfigure stdout -buffering line
@@ -25,7 +26,7 @@ proc tally {ok} {
 }
 
 # ---- the checks' own known answers -------------------------------------------------
-foreach {name figures reasons} [udrv_selftest::run] {
+foreach {name figures reasons} [concat [udrv_selftest::run] [udrv_selftest::clear_run]] {
     tally [own_spice::report udrv.check.$name $figures $reasons]
 }
 
@@ -79,6 +80,27 @@ foreach corner $run_corners {
             tally [own_spice::report $name $figures [dict get $verdict reasons]]
         }
     }
+
+    # ---- an idle set's clear ----------------------------------------------------------
+    set name udrv.$corner.clear
+    if {$delay_error ne ""} {
+        tally [own_spice::report $name "" [list $delay_error]]
+        continue
+    }
+    if {[catch {
+        set dir [own_spice::scratch udrv/$corner.clear]
+        own_spice::prepare $dir
+        own_spice::run $dir clear_bench.sp [own_spice::deck [file join $here clear_bench.sp] \
+            $corner [dict create clki_fall_delay $clki_fall_delay]]
+        set data [fas_measure::read_wrdata [file join $dir clear.txt] $udrv_check::clear_vectors]
+        if {[lindex [dict get $data time] end] < 129.9e-9} {
+            error "record ends at [fas_measure::ns [lindex [dict get $data time] end]]"
+        }
+        set verdict [udrv_check::clear_judge $data $vddd]
+    } message]} {
+        set verdict [dict create figures "" reasons [list $message]]
+    }
+    tally [own_spice::report $name [dict get $verdict figures] [dict get $verdict reasons]]
 }
 
 puts "$passed passed, $failed failed"

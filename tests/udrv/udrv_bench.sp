@@ -42,7 +42,7 @@ VTRK TRK 0 pulse(0 {vddd} {trk_rise - edge/2} {edge} {edge} {10n - edge} 40n)
 VSMP SMP 0 pulse(0 {vddd} {smp_rise - edge/2} {edge} {edge} {5n - edge} 40n)
 
 * ---- driver under test: 40 fF of bottom-plate gate, 250 fF of input gate ------------
-XDRV CLKI TRK SMP BP IN HOLD VDDD 0 fas_udrv
+XDRV CLKI TRK SMP VDDD BP IN HOLD VDDD 0 fas_udrv
 CBP BP 0 40f
 CIN IN 0 250f
 CHOLD HOLD 0 25f

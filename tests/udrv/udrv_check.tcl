@@ -204,3 +204,76 @@ proc udrv_check::judge {data vddd trk_late smp_late} {
         [join $rise_figures /]]
     dict create figures $figures reasons $reasons
 }
+
+# ---- the clear of an idle set ---------------------------------------------------------
+# Reads the record clear_bench.sp writes: CLRN low once, from the falling edge after
+# the second sample to the TRK rise of the third. From 1 ns after CLRN falls until it
+# rises BP stays above 90 % of VDDD (bottom-plate and common-mode switches closed),
+# from its fall until it rises IN stays below 10 % (input switches open), and the
+# third sample's BP fall still lies in the fall window. Figures: BP's lowest and
+# IN's highest in the clear in mV, and that fall's delay in ps.
+namespace eval udrv_check {
+    variable clear_vectors {clki trk smp clrn bp in}
+    variable clear_open 0.9
+    variable clear_settle 1e-9
+}
+
+# Lowest value of a waveform after start up to end: samples after start, the value at end.
+proc udrv_check::lowest {times values start end} {
+    set low [::fas_measure::value_at $times $values $end]
+    foreach time $times value $values {
+        if {$time >= $end} break
+        if {$time > $start && $value < $low} {set low $value}
+    }
+    return $low
+}
+
+proc udrv_check::clear_judge {data vddd} {
+    variable clear_vectors
+    variable clear_open
+    variable clear_settle
+    variable closed_fraction
+    variable fall_window
+    foreach name [concat time $clear_vectors] {
+        if {![dict exists $data $name]} {error "clear record: no vector $name"}
+    }
+    if {![string is double -strict $vddd] || $vddd <= 0} {error "clear record: vddd $vddd"}
+    set time [dict get $data time]
+    set half [expr {$vddd / 2.0}]
+    foreach name $clear_vectors {
+        foreach edge {rise fall} {
+            set ${name}_$edge [::fas_measure::crossings $time [dict get $data $name] $half $edge]
+        }
+    }
+    if {[llength $clrn_fall] != 1 || [llength $clrn_rise] != 1
+            || [lindex $clrn_rise 0] <= [lindex $clrn_fall 0]} {
+        return [dict create figures "" reasons [list "bench: CLRN falls [llength $clrn_fall]\
+            and rises [llength $clrn_rise] times; once each, in that order, expected"]]
+    }
+    set start [lindex $clrn_fall 0]
+    set stop [lindex $clrn_rise 0]
+    set reasons {}
+    set bp_low [lowest $time [dict get $data bp] [expr {$start + $clear_settle}] $stop]
+    if {$bp_low < $clear_open * $vddd} {
+        lappend reasons "BP falls to [expr {round($bp_low * 1e3)}] mV in the clear,\
+            [expr {round($clear_open * $vddd * 1e3)}] mV at least"
+    }
+    set in_high [peak $time [dict get $data in] $start $stop]
+    if {$in_high > $closed_fraction * $vddd} {
+        lappend reasons "IN rises to [expr {round($in_high * 1e3)}] mV in the clear,\
+            [expr {round($closed_fraction * $vddd * 1e3)}] mV at most"
+    }
+    # the sample after the clear
+    set smp_start [first_in $smp_rise $stop [lindex $time end]]
+    set sampling [expr {$smp_start eq "" ? "" : [first_in $clki_rise $smp_start [lindex $time end]]}]
+    set fall [expr {$sampling eq "" ? "" : [first_in $bp_fall $sampling [lindex $time end]]}]
+    set delay [expr {$fall eq "" ? "" : $fall - $sampling}]
+    lassign $fall_window shortest longest
+    if {$delay eq "" || !($delay >= $shortest && $delay <= $longest)} {
+        lappend reasons "after the clear BP falls [ps $delay] ps after CLKI rises,\
+            [ps $shortest] to [ps $longest] ps allowed"
+    }
+    set figures [format "bp_low_clear_mV=%d in_peak_clear_mV=%d bp_fall_after_clear_ps=%s" \
+        [expr {round($bp_low * 1e3)}] [expr {round($in_high * 1e3)}] [ps $delay]]
+    dict create figures $figures reasons $reasons
+}

@@ -166,3 +166,70 @@ proc udrv_selftest::run {} {
         $udrv_check::vectors}] ? {} : [list "a garbled record was read"]}]
     return $results
 }
+
+# Record of the clear bench: the clean record with CLRN low from 52.7 to 82.7 ns and
+# BP raised 0.3 ns into it, each fault changing one thing.
+proc udrv_selftest::clear_record {faults} {
+    variable vddd
+    set timing [dict merge {bp_up 1 in_bump {} bp_fall 120e-12} $faults]
+    # CLKI, TRK and SMP from the clean record; BP's and IN's edges as it builds
+    # them, the third sample's BP fall from bp_fall
+    set record [record {}]
+    set bp {}
+    set in {}
+    for {set frame 0} {$frame < 4} {incr frame} {
+        set base [expr {$frame * 40e-9}]
+        set bp_rise [expr {$base + 3.2e-9}]
+        lappend bp $bp_rise
+        lappend in [expr {$bp_rise + 0.2e-9}]
+        if {$frame < 3} {
+            set bp_fall [expr {$base + 10.2e-9 + ($frame == 2 ? [dict get $timing bp_fall] : 120e-12)}]
+            lappend bp $bp_fall
+            lappend in [expr {$bp_fall + 300e-12}]
+        }
+        if {$frame == 1 && [dict get $timing bp_up]} {lappend bp 53.0e-9 82.8e-9}
+    }
+    set bp [lsort -real $bp]
+    set clrn {52.7e-9 82.7e-9}
+    set times [lsort -real -unique [concat [dict get $record time] \
+        [corners [concat $bp $in $clrn] [dict get $timing in_bump]]]]
+    set end [lindex [dict get $record time] end]
+    set times [lmap t $times {expr {$t >= 0 && $t <= $end ? $t : [continue]}}]
+    set clean [dict create time $times]
+    foreach name {clki trk smp} {
+        dict set clean $name [lmap t $times {
+            ::fas_measure::value_at [dict get $record time] [dict get $record $name] $t
+        }]
+    }
+    # CLRN starts high
+    dict set clean clrn [lmap value [logic $times $clrn] {expr {$vddd - $value}}]
+    dict set clean bp [logic $times $bp]
+    dict set clean in [logic $times $in [dict get $timing in_bump]]
+    return $clean
+}
+
+# Known answers of the clear check: a flat list of name, figures and reasons.
+proc udrv_selftest::clear_run {} {
+    variable vddd
+    set results {}
+    set verdict [udrv_check::clear_judge [clear_record {}] $vddd]
+    set expected "bp_low_clear_mV=1200 in_peak_clear_mV=0 bp_fall_after_clear_ps=120"
+    set reasons [dict get $verdict reasons]
+    if {[dict get $verdict figures] ne $expected} {
+        lappend reasons "figures '[dict get $verdict figures]', '$expected' expected"
+    }
+    lappend results clear_clean [dict get $verdict figures] $reasons
+    foreach {name faults pattern} {
+        clear_bp_low   {bp_up 0}                      {BP falls to 0 mV in the clear}
+        clear_in_opens {in_bump {60e-9 1e-9 0.6}}     {IN rises to 600 mV in the clear}
+        clear_late     {bp_fall 300e-12}              {after the clear BP falls 300 ps}
+    } {
+        set message [expect_fail [udrv_check::clear_judge [clear_record $faults] $vddd] $pattern]
+        lappend results $name "" [expr {$message eq "" ? {} : [list $message]}]
+    }
+    set record [clear_record {}]
+    dict unset record clrn
+    lappend results clear_missing_vector "" [expr {[catch {udrv_check::clear_judge $record $vddd}]
+        ? {} : [list "a record without CLRN was judged"]}]
+    return $results
+}
