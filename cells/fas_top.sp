@@ -9,17 +9,18 @@
 * ---- clocks and sequencer ---------------------------------------------------
 XCLK CLK CLKI CLKD VDDD VSS fas_clkin
 XSEQ CLKD RST_N TM0 TM1 TRK0 TRK1 TRK2 TRK3 TRK4 TRK5 TRK6 TRK7
-+ SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 XFA XFB RCFW VLD CLRAN CLRBN PRESET VDDD VSS fas_seq
++ SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 XFA XFB RCFW VLD
++ CLRN0 CLRN1 CLRN2 CLRN3 CLRN4 CLRN5 CLRN6 CLRN7 PRESET VDDD VSS fas_seq
 
-* ---- unit drivers, one CLKI branch each; each set's clear in test mode -------------
-XU0 CLKI0 TRK0 SMP0 CLRAN BP0 IN0 HOLD0 VDDD VSS fas_udrv
-XU1 CLKI1 TRK1 SMP1 CLRAN BP1 IN1 HOLD1 VDDD VSS fas_udrv
-XU2 CLKI2 TRK2 SMP2 CLRAN BP2 IN2 HOLD2 VDDD VSS fas_udrv
-XU3 CLKI3 TRK3 SMP3 CLRAN BP3 IN3 HOLD3 VDDD VSS fas_udrv
-XU4 CLKI4 TRK4 SMP4 CLRBN BP4 IN4 HOLD4 VDDD VSS fas_udrv
-XU5 CLKI5 TRK5 SMP5 CLRBN BP5 IN5 HOLD5 VDDD VSS fas_udrv
-XU6 CLKI6 TRK6 SMP6 CLRBN BP6 IN6 HOLD6 VDDD VSS fas_udrv
-XU7 CLKI7 TRK7 SMP7 CLRBN BP7 IN7 HOLD7 VDDD VSS fas_udrv
+* ---- unit drivers, one CLKI branch each ----------------------------------------
+XU0 CLKI0 TRK0 SMP0 CLRN0 BP0 IN0 HOLD0 VDDD VSS fas_udrv
+XU1 CLKI1 TRK1 SMP1 CLRN1 BP1 IN1 HOLD1 VDDD VSS fas_udrv
+XU2 CLKI2 TRK2 SMP2 CLRN2 BP2 IN2 HOLD2 VDDD VSS fas_udrv
+XU3 CLKI3 TRK3 SMP3 CLRN3 BP3 IN3 HOLD3 VDDD VSS fas_udrv
+XU4 CLKI4 TRK4 SMP4 CLRN4 BP4 IN4 HOLD4 VDDD VSS fas_udrv
+XU5 CLKI5 TRK5 SMP5 CLRN5 BP5 IN5 HOLD5 VDDD VSS fas_udrv
+XU6 CLKI6 TRK6 SMP6 CLRN6 BP6 IN6 HOLD6 VDDD VSS fas_udrv
+XU7 CLKI7 TRK7 SMP7 CLRN7 BP7 IN7 HOLD7 VDDD VSS fas_udrv
 
 * ---- phases ------------------------------------------------------------------
 XPH XFA XFB RCFW XA XB RCF P1 P2 VDDD VSS fas_phgen

@@ -12,7 +12,8 @@
 //   rcf     intervals 2 and 6, and the transfer window of an idle set
 //   xfa     intervals 3, 4, 5     xfb  intervals 7, 0, 1
 //   vld     interval 5 for set A, interval 1 for set B
-//   clr_a_n low in the transfer window of an idle set A, clr_b_n of an idle B
+//   clr_n[k] low from the transfer window of an idle set to the second
+//           interval of unit k's next track
 //   preset  from reset until interval 2 of the second frame ends
 //
 // Each set carries the accepted test mode as a tag and an armed bit, both
@@ -32,8 +33,7 @@ module fas_seq (
   output logic       xfb,
   output logic       rcf,
   output logic       vld,
-  output logic       clr_a_n,
-  output logic       clr_b_n,
+  output logic [7:0] clr_n,
   output logic       preset
 );
 
@@ -106,8 +106,7 @@ module fas_seq (
       xfb      <= 1'b0;
       rcf      <= 1'b1;
       vld      <= 1'b0;
-      clr_a_n  <= 1'b1;
-      clr_b_n  <= 1'b1;
+      clr_n    <= 8'hff;
     end else begin
       position <= position + 3'd1;
       mode     <= mode_next;
@@ -134,10 +133,12 @@ module fas_seq (
       rcf <= (position == 3'd2) || (position == 3'd6)
              || (window_a && a_idle) || (window_b && b_idle);
       vld <= report_a || report_b;
-      // an idle set clears its units' right plates to VCMI while SUM is held
-      // in reset, so they start tracking as they do after a transfer
-      clr_a_n <= !(window_a && a_idle);
-      clr_b_n <= !(window_b && b_idle);
+      // An idle set clears its units' right plates to VCMI while SUM is held
+      // in reset, so they start tracking as they do after a transfer. Each
+      // unit's clear holds into its track, so BP falls only at a sample.
+      for (int k = 0; k < 8; k++)
+        clr_n[k] <= !((k < 4 ? window_a && a_idle : window_b && b_idle)
+                      || (!clr_n[k] && position != 3'(k + 7)));
     end
 
   // CMFB preset: set at once by reset, cleared at the end of the first reset

@@ -3,12 +3,11 @@
 // ==========================================================================
 // One input and one output vector: the d_cosim node lists map to the
 // vectors MSB first, so a deck lists [tm1 tm0 rst_n clk] and
-// [clr_b_n clr_a_n preset vld rcf xfb xfa smp7 .. smp0
+// [clrn7 .. clrn0 preset vld rcf xfb xfa smp7 .. smp0
 // trk7 .. trk0].
 //
 //   din   bit   signal        dout  bit      signal
-//         3     tm[1]               22       clr_b_n
-//                                   21       clr_a_n
+//         3     tm[1]               28..21   clr_n[7:0]
 //                                   20       preset
 //         2     tm[0]               19       vld
 //         1     rst_n               18       rcf
@@ -24,11 +23,12 @@
 
 module fas_seq_cosim (
   input  logic [3:0]  din,
-  output logic [22:0] dout
+  output logic [28:0] dout
 );
 
   logic [7:0] trk, smp;
-  logic       xfa, xfb, rcf, vld, clr_a_n, clr_b_n, preset;
+  logic [7:0] clr_n;
+  logic       xfa, xfb, rcf, vld, preset;
 
   fas_seq sequencer (
     .clk   (din[0]),
@@ -40,11 +40,10 @@ module fas_seq_cosim (
     .xfb   (xfb),
     .rcf   (rcf),
     .vld   (vld),
-    .clr_a_n(clr_a_n),
-    .clr_b_n(clr_b_n),
+    .clr_n (clr_n),
     .preset(preset)
   );
 
-  assign dout = {clr_b_n, clr_a_n, preset, vld, rcf, xfb, xfa, smp, trk};
+  assign dout = {clr_n, preset, vld, rcf, xfb, xfa, smp, trk};
 
 endmodule

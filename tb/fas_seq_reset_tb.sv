@@ -18,10 +18,10 @@ module fas_seq_reset_tb;
   logic       rst_n = 1'bx;
   logic [1:0] tm = 2'bxx;
   logic [7:0] trk, smp;
-  logic       xfa, xfb, rcf, vld, clr_a_n, clr_b_n, preset;
+  logic [7:0] clr_n;
+  logic       xfa, xfb, rcf, vld, preset;
 
-  fas_seq dut (.clk, .rst_n, .tm, .trk, .smp, .xfa, .xfb, .rcf, .vld, .clr_a_n, .clr_b_n,
-               .preset);
+  fas_seq dut (.clk, .rst_n, .tm, .trk, .smp, .xfa, .xfb, .rcf, .vld, .clr_n, .preset);
 
   always #2.5 clk = ~clk;
 
@@ -40,14 +40,14 @@ module fas_seq_reset_tb;
 
   // checks
   initial begin : check
-    logic [22:0] outputs;
+    logic [28:0] outputs;
     wait (rst_n === 1'b0);
     while (after_release < CHECKS) begin
       @(negedge clk);
       if (rst_n === 1'b1) after_release++;
       #1;
-      outputs = {clr_b_n, clr_a_n, preset, vld, rcf, xfb, xfa, smp, trk};
-      for (int bit_index = 0; bit_index < 23; bit_index++)
+      outputs = {clr_n, preset, vld, rcf, xfb, xfa, smp, trk};
+      for (int bit_index = 0; bit_index < 29; bit_index++)
         if ($isunknown(outputs[bit_index])) unknowns++;
       if (vld === 1'b1) reports++;
     end

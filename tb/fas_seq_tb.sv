@@ -9,7 +9,8 @@
 // 0.1 ns after every fall of rst_n. Each vld is also checked against the
 // sequencer's own trk record: every unit of the set tracked for two whole
 // intervals in the set's life, under one mode and with no reset. Each
-// idle window also clears its set (clr_a_n or clr_b_n low) and nothing else does.
+// idle window clears its set's units (clr_n low), each unit until the second
+// interval of its next track, and nothing else does.
 // Mismatches are written out first; the last line is the figure
 // seq.failures = N.
 `timescale 1ns/1ps
@@ -28,10 +29,10 @@ module fas_seq_tb;
   logic       rst_n = 1'b0;
   logic [1:0] tm = 2'b00;
   logic [7:0] trk, smp;
-  logic       xfa, xfb, rcf, vld, clr_a_n, clr_b_n, preset;
+  logic [7:0] clr_n;
+  logic       xfa, xfb, rcf, vld, preset;
 
-  fas_seq dut (.clk, .rst_n, .tm, .trk, .smp, .xfa, .xfb, .rcf, .vld, .clr_a_n, .clr_b_n,
-               .preset);
+  fas_seq dut (.clk, .rst_n, .tm, .trk, .smp, .xfa, .xfb, .rcf, .vld, .clr_n, .preset);
 
   // clock: rising at 0, falling at 2.5 ns, period 5 ns
   always #2.5 clk = ~clk;
@@ -60,6 +61,7 @@ module fas_seq_tb;
   int withheld_b = 0;
   int idle_windows = 0;
   int clears_seen = 0;
+  logic [7:0] held_clear = 8'h00;  // model: units whose clear holds
   int preset_releases = 0;   // after a reset in a run, not at power-up
   int power_up_release = 0;
   int late_presets = 0;
@@ -97,10 +99,10 @@ module fas_seq_tb;
   // model of every output at edge e
   task automatic model(input int e, output logic [7:0] m_trk, output logic [7:0] m_smp,
                        output logic m_xfa, output logic m_xfb, output logic m_rcf,
-                       output logic m_vld, output logic m_clr_a_n,
-                       output logic m_clr_b_n, output logic m_preset);
+                       output logic m_vld, output logic [7:0] m_clr_n,
+                       output logic m_preset);
     int         f, start_a, start_b;
-    logic       live_a, live_b, whole_a, whole_b;
+    logic       live_a, live_b, whole_a, whole_b, clear_a, clear_b;
     logic [1:0] tag_a, tag_b;
     m_trk = 8'h00;
     m_smp = 8'h00;
@@ -108,10 +110,14 @@ module fas_seq_tb;
     m_xfb = 1'b0;
     m_rcf = 1'b1;
     m_vld = 1'b0;
-    m_clr_a_n = 1'b1;
-    m_clr_b_n = 1'b1;
+    m_clr_n = 8'hff;
     m_preset = 1'b1;
-    if (!running[e]) return;
+    clear_a = 1'b0;
+    clear_b = 1'b0;
+    if (!running[e]) begin
+      held_clear = 8'h00;
+      return;
+    end
     f = position[e];
 
     // preset: the run's first frame and the reset phase that follows it
@@ -144,7 +150,7 @@ module fas_seq_tb;
     if (f >= 3 && f <= 5) begin
       if (!live_a || tag_a == 2'b10) begin
         m_rcf = 1'b1;
-        m_clr_a_n = 1'b0;
+        clear_a = 1'b1;
         if (f == 3) idle_windows++;
       end else if (tag_a == 2'b00 || tag_a == 2'b01) begin
         m_xfa = 1'b1;
@@ -160,7 +166,7 @@ module fas_seq_tb;
     if (f == 7 || f == 0 || f == 1) begin
       if (!live_b || tag_b == 2'b01) begin
         m_rcf = 1'b1;
-        m_clr_b_n = 1'b0;
+        clear_b = 1'b1;
         if (f == 7) idle_windows++;
       end else if (tag_b == 2'b00 || tag_b == 2'b10) begin
         m_xfb = 1'b1;
@@ -170,6 +176,12 @@ module fas_seq_tb;
         if (whole_b) reported_b[tag_b]++;
         else withheld_b++;
       end
+    end
+
+    // clears: from an idle window until the second interval of the unit's track
+    for (int k = 0; k < 8; k++) begin
+      held_clear[k] = (k < 4 ? clear_a : clear_b) || (held_clear[k] && f != (k + 7) % 8);
+      m_clr_n[k] = !held_clear[k];
     end
   endtask
 
@@ -213,7 +225,8 @@ module fas_seq_tb;
   always @(negedge clk) begin : check
     int         e;
     logic [7:0] m_trk, m_smp;
-    logic       m_xfa, m_xfb, m_rcf, m_vld, m_clr_a_n, m_clr_b_n, m_preset;
+    logic [7:0] m_clr_n;
+    logic       m_xfa, m_xfb, m_rcf, m_vld, m_preset;
     e = edge_count;
     if (e >= EDGES) $fatal(1, "history full at edge %0d", e);
 
@@ -234,7 +247,7 @@ module fas_seq_tb;
     else
       accepted[e] = accepted[e - 1];
 
-    model(e, m_trk, m_smp, m_xfa, m_xfb, m_rcf, m_vld, m_clr_a_n, m_clr_b_n, m_preset);
+    model(e, m_trk, m_smp, m_xfa, m_xfb, m_rcf, m_vld, m_clr_n, m_preset);
     edge_count = e + 1;
     -> modelled;
 
@@ -249,9 +262,8 @@ module fas_seq_tb;
     compare(e, "xfb", xfb, m_xfb);
     compare(e, "rcf", rcf, m_rcf);
     compare(e, "vld", vld, m_vld);
-    compare(e, "clr_a_n", clr_a_n, m_clr_a_n);
-    compare(e, "clr_b_n", clr_b_n, m_clr_b_n);
-    if (clr_a_n === 1'b0 || clr_b_n === 1'b0) clears_seen++;
+    for (int k = 0; k < 8; k++) compare(e, $sformatf("clr_n[%0d]", k), clr_n[k], m_clr_n[k]);
+    if (clr_n !== 8'hff) clears_seen++;
     compare(e, "preset", preset, m_preset);
   end
 

@@ -7,9 +7,10 @@
 * at 32.5 ns frame edge 0 (frame origin 30 ns). trk[0] then rises at edge 6
 * (62.5 ns), the first vld is set B's at 77.5 ns, set A's at 97.5 ns, and
 * preset falls at 87.5 ns; each output lags its edge by d_cosim's 150 ps.
-* Both sets start idle: set B's clear is low from edge 0 to edge 2 (32.5 to
-* 42.5 ns), set A's from edge 3 to edge 6 (47.5 to 62.5 ns); each rises first at
-* power-up, as every output does, when d_cosim starts.
+* Both sets start idle, so their units are cleared: unit 4 from edge 0 to edge 3
+* (32.5 to 47.5 ns), unit 7 to edge 6 (62.5 ns), unit 0 from edge 3 to edge 7
+* (47.5 to 67.5 ns). Each clear rises first at power-up, as every output does,
+* when d_cosim starts.
 * A .vvp file that can't be opened is only a warning in ngspice (the outputs
 * stay low), so every figure below must land on its edge for cosim_ok = 1.
 
@@ -24,11 +25,11 @@ vtm1  tm1  0 0
 * sequencer: bridges and d_cosim would add 1 ns each by default
 aadc [tm1 tm0 rstn clk] [dtm1 dtm0 drstn dclk] bridge_in
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
-aseq [dtm1 dtm0 drstn dclk] [dclrbn dclran dpreset dvld drcf dxfb dxfa ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
+aseq [dtm1 dtm0 drstn dclk] [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dpreset dvld drcf dxfb dxfa ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
 + dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["build/rtl/fas_seq_cosim.vvp"]
 + delay=150p
-adac [dclrbn dclran dpreset dvld drcf dxfb dxfa dt0] [clrbn clran preset vld rcf xfb xfa trk0]
+adac [dc7 dc4 dc0 dpreset dvld drcf dxfb dxfa dt0] [clrn7 clrn4 clrn0 preset vld rcf xfb xfa trk0]
 + bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2}
 + input_load=1f t_rise=100p t_fall=100p)
@@ -45,11 +46,12 @@ meas tran vld_before max v(vld) from=0 to=77n
 meas tran rcf_reset find v(rcf) at=10n
 meas tran preset_fall when v(preset)=0.6 fall=1
 meas tran preset_reset find v(preset) at=10n
-meas tran clra_fall1 when v(clran)=0.6 fall=1
-meas tran clra_rise1 when v(clran)=0.6 rise=2
-meas tran clrb_fall1 when v(clrbn)=0.6 fall=1
-meas tran clrb_rise1 when v(clrbn)=0.6 rise=2
-meas tran clr_reset find v(clran) at=10n
+meas tran clr0_fall1 when v(clrn0)=0.6 fall=1
+meas tran clr0_rise1 when v(clrn0)=0.6 rise=2
+meas tran clr4_fall1 when v(clrn4)=0.6 fall=1
+meas tran clr4_rise1 when v(clrn4)=0.6 rise=2
+meas tran clr7_rise1 when v(clrn7)=0.6 rise=2
+meas tran clr_reset find v(clrn0) at=10n
 let ok = 1
 if abs(trk0_rise - 62.7e-9) > 0.1e-9
   let ok = 0
@@ -81,23 +83,26 @@ end
 if preset_reset < 1.1
   let ok = 0
 end
-if abs(clra_fall1 - 47.7e-9) > 0.1e-9
+if abs(clr0_fall1 - 47.7e-9) > 0.1e-9
   let ok = 0
 end
-if abs(clra_rise1 - 62.7e-9) > 0.1e-9
+if abs(clr0_rise1 - 67.7e-9) > 0.1e-9
   let ok = 0
 end
-if abs(clrb_fall1 - 32.7e-9) > 0.1e-9
+if abs(clr4_fall1 - 32.7e-9) > 0.1e-9
   let ok = 0
 end
-if abs(clrb_rise1 - 42.7e-9) > 0.1e-9
+if abs(clr4_rise1 - 47.7e-9) > 0.1e-9
+  let ok = 0
+end
+if abs(clr7_rise1 - 62.7e-9) > 0.1e-9
   let ok = 0
 end
 if clr_reset < 1.1
   let ok = 0
 end
 print trk0_rise vld_rise1 vld_fall1 vld_rise2 xfb_rise1 rcf_fall1 vld_before rcf_reset
-print preset_fall preset_reset clra_fall1 clra_rise1 clrb_fall1 clrb_rise1 clr_reset
+print preset_fall preset_reset clr0_fall1 clr0_rise1 clr4_fall1 clr4_rise1 clr7_rise1 clr_reset
 echo "cosim_ok = $&ok"
 .endc
 .end

@@ -3,9 +3,8 @@
 * ==========================================================================
 * One unit over three 40 ns frames, sampling at the rising CLK edges at 10,
 * 50 and 90 ns, with the sequencer's edges on time. CLRN is low from the
-* falling CLK edge after the second sample (52.5 ns) to the one where TRK
-* rises for the third (82.5 ns): the longest clear an idle set sees, from
-* unit 7's first interval to unit 4's last. clki_fall_delay comes from
+* falling CLK edge after the second sample (52.5 ns, unit 7's earliest) to
+* the second interval of the next track (87.5 ns). clki_fall_delay comes from
 * clkin_delay.sp at the same corner. The runner sets the corner; writes
 * clear.txt.
 
@@ -44,8 +43,8 @@ VSMP SMP 0 pulse(0 {vddd} {smp_rise - edge/2} {edge} {edge} {5n - edge} 40n)
 
 * ---- clear: low for the idle window, edges after CLKI's fall like TRK's --------
 VCLR CLRN 0 pwl(0 {vddd} {first_clki_fall + 50n - edge/2} {vddd}
-+ {first_clki_fall + 50n + edge/2} 0 {first_clki_fall + 80n - edge/2} 0
-+ {first_clki_fall + 80n + edge/2} {vddd})
++ {first_clki_fall + 50n + edge/2} 0 {first_clki_fall + 85n - edge/2} 0
++ {first_clki_fall + 85n + edge/2} {vddd})
 
 * ---- driver under test: 40 fF of bottom-plate gate, 250 fF of input gate ------------
 XDRV CLKI TRK SMP CLRN BP IN HOLD VDDD 0 fas_udrv

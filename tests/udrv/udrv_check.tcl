@@ -207,11 +207,12 @@ proc udrv_check::judge {data vddd trk_late smp_late} {
 
 # ---- the clear of an idle set ---------------------------------------------------------
 # Reads the record clear_bench.sp writes: CLRN low once, from the falling edge after
-# the second sample to the TRK rise of the third. From 1 ns after CLRN falls until it
-# rises BP stays above 90 % of VDDD (bottom-plate and common-mode switches closed),
-# from its fall until it rises IN stays below 10 % (input switches open), and the
-# third sample's BP fall still lies in the fall window. Figures: BP's lowest and
-# IN's highest in the clear in mV, and that fall's delay in ps.
+# the second sample into the track of the third. From 1 ns after CLRN falls until the
+# third sample BP stays above 90 % of VDDD (bottom-plate and common-mode switches
+# closed, with no fall before the sample), from CLRN's fall until TRK rises IN stays
+# below 10 % (input switches open), and the third sample's BP fall still lies in the
+# fall window. Figures: BP's lowest and IN's highest in the clear in mV, and that
+# fall's delay in ps.
 namespace eval udrv_check {
     variable clear_vectors {clki trk smp clrn bp in}
     variable clear_open 0.9
@@ -251,22 +252,27 @@ proc udrv_check::clear_judge {data vddd} {
             and rises [llength $clrn_rise] times; once each, in that order, expected"]]
     }
     set start [lindex $clrn_fall 0]
-    set stop [lindex $clrn_rise 0]
+    set end [lindex $time end]
+    set track [first_in $trk_rise $start $end]
+    set smp_start [first_in $smp_rise $start $end]
+    set sampling [expr {$smp_start eq "" ? "" : [first_in $clki_rise $smp_start $end]}]
+    if {$track eq "" || $sampling eq "" || $track > $sampling} {
+        return [dict create figures "" reasons [list "bench: no TRK rise and then a sampling\
+            edge after CLRN falls"]]
+    }
     set reasons {}
-    set bp_low [lowest $time [dict get $data bp] [expr {$start + $clear_settle}] $stop]
+    set bp_low [lowest $time [dict get $data bp] [expr {$start + $clear_settle}] $sampling]
     if {$bp_low < $clear_open * $vddd} {
         lappend reasons "BP falls to [expr {round($bp_low * 1e3)}] mV in the clear,\
             [expr {round($clear_open * $vddd * 1e3)}] mV at least"
     }
-    set in_high [peak $time [dict get $data in] $start $stop]
+    set in_high [peak $time [dict get $data in] $start $track]
     if {$in_high > $closed_fraction * $vddd} {
         lappend reasons "IN rises to [expr {round($in_high * 1e3)}] mV in the clear,\
             [expr {round($closed_fraction * $vddd * 1e3)}] mV at most"
     }
     # the sample after the clear
-    set smp_start [first_in $smp_rise $stop [lindex $time end]]
-    set sampling [expr {$smp_start eq "" ? "" : [first_in $clki_rise $smp_start [lindex $time end]]}]
-    set fall [expr {$sampling eq "" ? "" : [first_in $bp_fall $sampling [lindex $time end]]}]
+    set fall [first_in $bp_fall $sampling $end]
     set delay [expr {$fall eq "" ? "" : $fall - $sampling}]
     lassign $fall_window shortest longest
     if {$delay eq "" || !($delay >= $shortest && $delay <= $longest)} {

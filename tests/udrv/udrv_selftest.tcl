@@ -167,11 +167,11 @@ proc udrv_selftest::run {} {
     return $results
 }
 
-# Record of the clear bench: the clean record with CLRN low from 52.7 to 82.7 ns and
-# BP raised 0.3 ns into it, each fault changing one thing.
+# Record of the clear bench: the clean record with CLRN low from 52.7 to 87.7 ns and
+# BP raised 0.3 ns into it until the third sample, each fault changing one thing.
 proc udrv_selftest::clear_record {faults} {
     variable vddd
-    set timing [dict merge {bp_up 1 in_bump {} bp_fall 120e-12} $faults]
+    set timing [dict merge {bp_up 1 in_bump {} bp_fall 120e-12 glitch {}} $faults]
     # CLKI, TRK and SMP from the clean record; BP's and IN's edges as it builds
     # them, the third sample's BP fall from bp_fall
     set record [record {}]
@@ -180,17 +180,17 @@ proc udrv_selftest::clear_record {faults} {
     for {set frame 0} {$frame < 4} {incr frame} {
         set base [expr {$frame * 40e-9}]
         set bp_rise [expr {$base + 3.2e-9}]
-        lappend bp $bp_rise
+        if {!($frame == 2 && [dict get $timing bp_up])} {lappend bp $bp_rise}
         lappend in [expr {$bp_rise + 0.2e-9}]
         if {$frame < 3} {
             set bp_fall [expr {$base + 10.2e-9 + ($frame == 2 ? [dict get $timing bp_fall] : 120e-12)}]
             lappend bp $bp_fall
             lappend in [expr {$bp_fall + 300e-12}]
         }
-        if {$frame == 1 && [dict get $timing bp_up]} {lappend bp 53.0e-9 82.8e-9}
+        if {$frame == 1 && [dict get $timing bp_up]} {lappend bp 53.0e-9}
     }
-    set bp [lsort -real $bp]
-    set clrn {52.7e-9 82.7e-9}
+    set bp [lsort -real [concat $bp [dict get $timing glitch]]]
+    set clrn {52.7e-9 87.7e-9}
     set times [lsort -real -unique [concat [dict get $record time] \
         [corners [concat $bp $in $clrn] [dict get $timing in_bump]]]]
     set end [lindex [dict get $record time] end]
@@ -223,6 +223,7 @@ proc udrv_selftest::clear_run {} {
         clear_bp_low   {bp_up 0}                      {BP falls to 0 mV in the clear}
         clear_in_opens {in_bump {60e-9 1e-9 0.6}}     {IN rises to 600 mV in the clear}
         clear_late     {bp_fall 300e-12}              {after the clear BP falls 300 ps}
+        clear_glitch   {glitch {87.8e-9 88.3e-9}}     {BP falls to 0 mV in the clear}
     } {
         set message [expect_fail [udrv_check::clear_judge [clear_record $faults] $vddd] $pattern]
         lappend results $name "" [expr {$message eq "" ? {} : [list $message]}]

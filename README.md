@@ -19,7 +19,7 @@ low IF (250.78125 and 300.78125 MHz) are rejected. The specification's corners a
             |             |          |  SUM reset to VCMI           |             |              short in reset
             CLKD          v          +------------------------------+        fas_cmfb (P1, P2, PRESET)
             v        fas_udrv x 8 (latched sampling edge) -> BP, IN, HOLD
- RST_N, TM[1:0] -> fas_seq (SystemVerilog) -> TRK, SMP (per unit); XFA, XFB, RCFW -> fas_phgen -> XA, XB, RCF, P1, P2
+ RST_N, TM[1:0] -> fas_seq (SystemVerilog) -> TRK, SMP, CLRN (per unit); XFA, XFB, RCFW -> fas_phgen -> XA, XB, RCF, P1, P2
                                            -> PRESET (common-mode preset while RST_N is low and one frame after)
  IREF 10 uA -> fas_bias -> VBP, VBPC, VBNC, VBN (OTA), VBREF (CMFB), VCMI 0.25 V (buffered), VCMO 0.55 V
 ```
@@ -34,14 +34,14 @@ Magic, and every whole-circuit bench simulates the core extracted from that layo
 | block | function |
 |---|---|
 | fas_core | eight units (Cu = 250 fF cap_cmim per side), each with input, bottom-plate, common-mode, left-plate hold and transfer switches; Cf = 4 Cu per side; SUM reset to VCMI |
-| fas_udrv | a unit's driver: a sampling latch set by the rising CLKI edge inside SMP and cleared only while TRK is low; BP and IN rise 0.5 ns late; IN falls 0.3 ns after BP; HOLD is IN's complement |
+| fas_udrv | a unit's driver: a sampling latch set by the rising CLKI edge inside SMP and cleared only while TRK is low; BP and IN rise 0.5 ns late; IN falls 0.3 ns after BP; HOLD is IN's complement; CLRN low closes BP alone (an idle set's clear) |
 | fas_clkin | CLK receiver, CLKI driver for the eight drivers, CLKD to the sequencer taken from the CLKI net |
 | fas_phgen | non-overlapping XA, XB and RCF; P1 (either transfer) and P2 (reset) for the CMFB |
 | fas_ota | folded cascode, PMOS input at VCMI with its n-well at the pair's source, NMOS sinks under VCTRL |
 | fas_cmfb | switched-capacitor CMFB (50 fF sense, 30 fF refresh capacitors) and a continuous-time preset transconductor that holds the common-mode loop closed while PRESET is high |
 | fas_bias | mirrors from IREF with a start-up that brings the PMOS gates down fast; VCMI from a buffer at the input common mode (0.25 V); VCMO from a mirrored current into rppd; VBREF from a half-circuit replica of the OTA |
 | fas_bsw | bootstrapped NMOS switch for nodes above 0.4 V |
-| fas_seq | phase sequencer (`rtl/fas_seq.sv`): per-unit TRK and SMP, XFA, XFB, RCFW, VLD and PRESET, all registered on the falling CLK edge |
+| fas_seq | phase sequencer (`rtl/fas_seq.sv`): per-unit TRK and SMP, XFA, XFB, RCFW, VLD, PRESET and per-unit clears CLRN, all registered on the falling CLK edge |
 
 The core's ports differ from the plan in one point: HOLD0 to HOLD7 replace the left-plate short
 of the transfer, because a floating left plate was kicked below ground when IN fell (design
@@ -215,7 +215,11 @@ output during the whole transfer; the benches switch their 0.3 pF loads this way
 Test mode: with the IF tone applied, the tester records 32 outputs of set A alone and 32 of set
 B alone, counting the CLK cycles N from the first output of A's record to the first of B's, takes
 each set's complex gain GA and GB from bin 1, turns GB back by the low IF's advance over
-N x 5 ns, and predicts the A/B spur at 24.21875 MHz as |GA - GB| / |GA + GB|.
+N x 5 ns, and predicts the A/B spur at 24.21875 MHz as |GA - GB| / |GA + GB|. The idle set
+keeps sampling, so the input and the working set see the same switching as in normal mode. From
+its transfer window, where SUM is held in reset, until the second interval of their next track,
+its units keep their bottom-plate switches closed with the left plates on VCMI, so their right
+plates restart tracking from VCMI as they do after a transfer (design failure 25).
 
 ## 4. Commands
 
