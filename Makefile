@@ -7,7 +7,7 @@ LAYOUT  := build/layout/fas_core.gds
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout sim test abtest frame reset core_rc mismatch tolerance crossings clean
+.PHONY: all rtl layout sim test abtest frame reset core_rc mismatch tolerance crossings clkin flow clean
 
 all: rtl
 
@@ -28,6 +28,19 @@ $(LAYOUT): layout/fas_core.tcl
 
 doc/fas_core_layout.png: $(LAYOUT) layout/fas_core_png.py
 	klayout -zz -r layout/fas_core_png.py -rd gds=$(LAYOUT) -rd png=$@
+
+# ---- the sequencer through ORFS at 200 MHz, and fas_clkin's edges for its SDC ---------
+flow:
+	tclsh scripts/flow.tcl
+
+FLOW_ODB := build/flow/results/ihp-sg13g2/fas_seq/base/6_final.odb
+
+doc/fas_seq_layout.png: flow/picture.tcl
+	test -s $(FLOW_ODB) || { echo "no $(FLOW_ODB): run make flow first"; exit 1; }
+	QT_QPA_PLATFORM=offscreen ODB=$(FLOW_ODB) PNG=$@ openroad -no_init -exit flow/picture.tcl
+
+clkin:
+	tclsh scripts/clkin.tcl
 
 # ---- the whole circuit at typical -----------------------------------------------
 sim: rtl layout
