@@ -92,10 +92,15 @@ table of results or in ``signoff/pending``.
        so the latch sets early; no check holds the routed sequencer to that window.
      - major
      - CLKD is derived from the CLKI net after its driver, so every smp_k edge follows CLKI's
-       fall by at least two inverters plus the flop. The flow's clock-gating constraint on
-       smp_k against CLKI (early and late, fas_clkin's delays at ff and ss) is part of the
-       flow, which is not built yet.
-     - ``tests/udrv`` (late SMP); the flow's slack rows when it exists (pending).
+       fall by at least two inverters plus the flop. The sequencer's SDC
+       (``flow/fas_seq.sdc``) holds every trk_k, smp_k and clr_n_k output to the window from
+       CLKI's fall at the drivers to its next rise, a hold and a setup check against CLKD's
+       fall with each corner's CLKI against its own CLKD (fas_clkin at ss and ff, -40 and
+       125 C, ``make clkin``).
+     - logic_hold_slack and logic_setup_slack (the bench flow, ``make flow``): met with
+       0.119 and 1.3117 ns; the outputs to the drivers change at least 0.36 ns after CLKI's
+       latest fall and settle at least 1.31 ns before its earliest rise. ``tests/udrv`` (late
+       TRK and SMP).
    * - R2
      - The tester procedure removes only 20 ns between the A and B records, right only when B's
        record starts a whole number of 1.28 us periods later.

@@ -77,6 +77,57 @@ instants within 9 ps but the rejection only to 29.0 dB, and three of the nine al
 stopped on a time step too small, so it was not kept (design failure 26). The case is listed in
 `signoff/pending`.
 
+### 1.2 The sequencer's layout
+
+![fas_seq layout](doc/fas_seq_layout.png)
+
+`make flow` takes `rtl/fas_seq.sv` through the kit's stock OpenROAD flow (ORFS under
+`$FLOW_HOME`) at 200 MHz with the design files in `flow/`, working in `build/flow/`, and then
+runs the flow's KLayout deck `sg13g2_maximal.lydrc` on the GDS. The flow repairs and times the
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run, with a 5 %
+derate on cells and nets, early and late. `scripts/flow.tcl` reads the figures of the rows
+logic_route, logic_setup_slack and logic_hold_slack from the flow's own reports: the detailed
+router's violations, the antenna check after routing, the KLayout markers, and the worst slack
+of each path group at each corner after extraction. A missing or unreadable report stops it
+with no figure. The same script is the command bench flow of `signoff/sampler.toml`. The
+picture (`make doc/fas_seq_layout.png`) is drawn by OpenROAD from the final database that the
+GDS is streamed from.
+
+The deck's global density rules are left out, as they are from signoff's drc of a block: they
+hold for the whole chip after its fill, and the bare 145 um block breaks them (design failure
+28).
+
+The SDC (`flow/fas_seq.sdc`) holds every output to the window that the unit drivers need
+(review R1). Its clock is CLKD at the block's pin, which fas_clkin takes from the CLKI net
+through two inverters. Every output must settle before CLKI rises at the drivers, and TRK, SMP
+and CLRN may change only once CLKI has fallen there, so the drivers' latch can not be set
+before its sampling edge. CLKI counts as fallen or rising at 10 % of VDDD, where the latch's
+CLKI device is off. `make clkin` simulates fas_clkin driving the CLKI star and eight idle
+drivers at ss and ff, -40 and 125 C (`runs/clkin_ss_ff.txt`), and each corner's CLKI is taken
+against its own CLKD. The SDC uses the bounds in the following table.
+
+| CLKI edge at the drivers, against CLKD's fall | ss | ff | in the SDC |
+|---|---|---|---|
+| falls to 10 %, before CLKD falls | 0.085 to 0.088 ns | 0.035 to 0.036 ns | 0.0348 ns, the least |
+| rises to 10 %, before half a period after CLKD's fall | 0.150 to 0.151 ns | 0.065 to 0.070 ns | 0.1513 ns, the most |
+
+The figures below come from `signoff run signoff/sampler.toml --only spec --items 'logic_*'` on
+commit 9c34f9a, whose flow bench took 356 s on one core; `make flow` gives the same.
+
+| figure | slow | fast | row, limit | status |
+|---|---|---|---|---|
+| worst setup slack | 1.3117 ns | 1.9165 ns | logic_setup_slack, at least 0 ns | met |
+| worst hold slack | 0.2808 ns | 0.1190 ns | logic_hold_slack, at least 0 ns | met |
+| routing, antenna and DRC violations | 0, 0, 0 | | logic_route, at most 0 | met |
+
+The worst setup path ends at clr_n[5] at the slow corner, and the worst hold path is the
+reset synchroniser's second stage at the fast corner. The outputs to the drivers change at
+least 0.36 ns after the earliest bound (fast corner). At the slow corner TRK and SMP change
+up to 0.91 ns and CLRN up to 1.04 ns after CLKD falls, which is 1.02 and 1.15 ns after CLKI
+falls through half of VDDD at ss. The unit driver's own tests place TRK and SMP up to 1.1 ns
+late (`tests/udrv`). The die is 145 um square, with 49 flip-flops and 4,384 um2 of cells (38 % of the
+core).
+
 ## 2. Results
 
 The table gives each row of the specification with its worst figure over the corners and
@@ -114,6 +165,9 @@ capacitances). Rows marked pending stand in `signoff/pending` with their reasons
 | rejection_250_stretch | at least 33 dB | 32.622 dB | ss sample 3 | missed on the schematic (stretch) |
 | rejection_300_stretch | at least 33 dB | 38.141 dB | ff sample 2 | met on the schematic (stretch) |
 | ab_spur_model | at least 60 dB | - | - | not measured (stretch) |
+
+The rows logic_route, logic_setup_slack and logic_hold_slack were measured after that run by
+the bench flow, on commit 9c34f9a (section 1.2): no violation, 1.3117 ns and 0.119 ns, all met.
 
 At typical the whole circuit converts with 59.6 dB SNDR, 59.7 dB SFDR and -0.23 dB passband
 gain; at ss, -40 C, 1.08 V with 59.0 and 60.6 dB; at ff, 125 C, 1.32 V with 57.3 and 58.4 dB
@@ -230,7 +284,8 @@ make sim     # the whole circuit from power-up at typical, the sequencer RTL in 
 make test    # tcltests, own tests, then `signoff run` on each configuration in signoff/, then signoff/pending
 ```
 
-Runs outside CI, each recorded in `runs/` with the commit and the command that made it:
+Other commands follow. The long runs outside CI, and `make clkin`, are recorded in `runs/` with
+the commit and the command that made them.
 
 | command | what it runs |
 |---|---|
@@ -241,10 +296,12 @@ Runs outside CI, each recorded in `runs/` with the commit and the command that m
 | `make crossings` | each block's shortest bench at ff 125 C 1.08 V, ss with bcs passives and ff with wcs passives |
 | `make tolerance BENCH=conv CORNER=tt` | a whole-circuit bench at its own tolerances beside a reltol 1e-4 run |
 | `make layout`, `make doc/fas_core_layout.png` | the drawn core's GDS, and its picture |
+| `make flow`, `make doc/fas_seq_layout.png` | the sequencer through ORFS at 200 MHz and its DRC, as the bench flow does in CI, and the layout's picture (section 1.2) |
+| `make clkin` | fas_clkin's CLKD and CLKI edges at ss and ff, -40 and 125 C, for the sequencer's SDC |
 
 Tools: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, tclsh 8.6 with tcltest, make,
-Magic, netgen and KLayout (with its Python module, for the layout picture only), the IHP SG13G2
-kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not
+Magic, netgen and KLayout (with its Python module, for the layout picture only), OpenROAD,
+Yosys and ORFS under `$FLOW_HOME` (the sequencer's flow), the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not
 carry. signoff judges every row of the specification; only a run whose last line is SIGNOFF PASS
 is signed off, and SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 `.ci/run` installs what Debian provides and checks that the rest is there.
@@ -259,8 +316,9 @@ is signed off, and SIGNOFF OPEN means that every failure is listed in `signoff/p
 | benches/ | ngspice decks of the rows and their post scripts, the shared whole-circuit fixture and next stage, and the configurations of the runs outside CI (`long.toml`, `crossings.toml`, `crossings_core.toml`) |
 | tcl/ | the measurement library fas_measure (coherent DFT, SNDR, SFDR, gain, held values, start-up, settling, A/B prediction, phase margin, noise, run cost) and fas_taps (the core bench's unit gains and rejection) |
 | layout/ | the core's Magic script and its picture's KLayout script |
+| flow/ | the sequencer's ORFS settings, SDC, track and routing scripts, its per-corner slack report and picture scripts, and the fas_clkin deck for the SDC's clock edges |
 | tests/ | tcltests of the libraries (tests/tcl), own tests of the unit driver (tests/udrv) and of the switches (tests/ron), planted faults (tests/faults), test inputs (tests/cases) |
 | signoff/ | the locked limits, the configurations of the sampler and of the drawn core, and the list of open items |
 | scripts/ | the make targets |
-| doc/ | the review table, the design failures and the layout picture |
+| doc/ | the review table, the design failures and the layout pictures |
 | runs/ | recorded long runs |

@@ -265,3 +265,25 @@ ss sample 3, ff sample 3) stopped with "timestep too small" at node iref at trun
 tolerance 28, where the same bench had run all nine on the layout before. The trial was taken
 back; the case stays listed in signoff/pending (core_rc) with the figure of the kept layout.
 
+
+## 27. The sequencer's clock edges vanished from the flow's SDC
+
+The first SDC gave fas_clkin's CLKD and CLKI edges as source latencies (set_clock_latency
+-source) of the sequencer's clock and of a virtual CLKI clock. OpenSTA's write_sdc leaves source
+latencies out, and ORFS hands each step the SDC that the step before wrote, so from synthesis on
+the flow timed both clocks from the CLK pin with no latency, and the final report showed 0.00 ns
+of source latency on the window against CLKI. Fix: the SDC has one clock, CLKD at the block's
+pin, and gives the CLKI edges as output delays against CLKD's falling edge, each corner's CLKI
+against its own CLKD. write_sdc keeps output delays, and the final SDC carries them.
+
+## 28. Density markers on the bare sequencer
+
+The flow's DRC deck as `make drc` runs it (sg13g2_minimal.lydrc) found 15 markers on the routed
+sequencer, every one a global density rule over the 145 um die: Activ and GatPoly density, the
+density of Metal1 to Metal5, TopMetal1 and TopMetal2, and the 800 um window rules. The block
+carries no fill, and these rules are written for a whole chip. ORFS's metal fill (USE_FILL)
+cleared the TopMetal rules but left those of Metal1 to Metal5 broken, and the flow has no Activ
+or GatPoly fill. Fix: the flow script runs the fuller deck sg13g2_maximal.lydrc without its
+density rules (densityRules=false), as signoff's drc of a block does unless density is asked
+for, and it finds nothing. Density is left to the chip's own fill and DRC, at a top level that
+is not drawn yet.
