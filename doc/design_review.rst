@@ -6,7 +6,7 @@ falsealias_sampler: design review
 ==============================
 
 The plan was reviewed before design by reviewers who had only the specification and the plan,
-the project added its own cases R1 to R3, R12 and R13, and the first circuit that converted was
+the project added its own cases R1 to R3 and R12 to R14, and the first circuit that converted was
 reviewed again (R4 to R11). Each row gives the failing case as found, its
 severity, the fix, and the test or run that covers it. A run named here is in the README's
 table of results or in ``signoff/pending``.
@@ -191,3 +191,15 @@ table of results or in ``signoff/pending``.
        26). The case is listed in ``signoff/pending``.
      - ``make core_rc`` (the core bench on the extraction with resistance, recorded in
        ``runs/``).
+   * - R14
+     - In a test mode the idle set's units kept their samples on floating right plates and
+       returned them, through 3 fF of coupling a unit to SUM, when they started to track during
+       the working set's transfer. The test modes then measured each set's gain 0.9 % below
+       its gain in normal mode, and the A/B spur predicted from them was low by up to 7.2 dB.
+     - critical
+     - From an idle set's window, where SUM is held in reset, until the second interval of its
+       next track, each unit keeps its bottom-plate and common-mode switches closed with its
+       input switches open (fas_seq's per-unit clears, fas_udrv's CLRN), so the right plates
+       restart tracking from VCMI as after a transfer (design failure 25).
+     - Row ab_prediction (``make abtest CORNERS=tt``, recorded in ``runs/``); the clear's own
+       test in ``tests/udrv`` (tt and ss); logic_bench's model of the clears.

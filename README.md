@@ -119,9 +119,13 @@ At typical the whole circuit converts with 59.6 dB SNDR, 59.7 dB SFDR and -0.23 
 gain; at ss, -40 C, 1.08 V with 59.0 and 60.6 dB; at ff, 125 C, 1.32 V with 57.3 and 58.4 dB
 (conv, the same run). The largest spur at every corner is the A/B spur at 24.22 MHz (bin 31 of
 64), -59.7 dBc at tt: the two sets' complex gains differ by about 0.2 %. The same run at reltol
-1e-4 gives the same spur (`runs/tolerance_conv_tt.txt`), so it is the circuit's; the core bench
-puts 0.04 to 0.12 % of gain difference between the sets in the drawn core (section 1.1), and
-where the rest comes from has not been traced. The first circuit, with the schematic core and
+1e-4 gives the same spur (`runs/tolerance_conv_tt.txt`), so it is the circuit's. The core bench
+puts 0.04 to 0.12 % of gain difference between the sets in the drawn core (section 1.1). The
+rest comes from the other set's samples: each right plate couples to SUM by 3.1 to 3.6 fF and to
+its neighbours' by 0.5 fF in the extraction, units 4 to 6 sample during set A's transfer and
+units 0 to 2 during set B's, and the sum of those couplings differs between the sets by about
+1 fF, or 0.1 % of the output. The test modes see the same coupling, so the tester's prediction
+holds (design failure 25). The first circuit, with the schematic core and
 VCMI at 0.15 V, gave 65.9 dB SFDR. Output settles from power-up within 60 to 80 ns of the reset
 release (startup; records start 200 ns after the release). The means over the record are VCMI
 249.8 mV and VCMO 548.7 mV at tt (239.9 and 525.8 mV at ss, 255.9 and 563.2 mV at ff). Rejection
@@ -141,12 +145,11 @@ the extracted core, at tt unless named):
   125 C, and the CMFB's switches miss their Ron budgets there as at ss.
 - conv and alias against reltol 1e-4 runs (`make tolerance`), section 2.1.
 
-ab_prediction runs outside CI (section 2.1) and is missed on the drawn core: with the row's
-eight mismatch seeds at tt (`make abtest CORNERS=tt`, `runs/abtest_tt.txt`, commit 606829a,
-whose circuit is the final one), the normal mode's A/B spur measured -64.6 to
--57.1 dBc and the test modes predicted -71.8 to -57.5 dBc, so the prediction errs by 0.39 to
-7.18 dB against 3 dB (two seeds outside). Every prediction is low: the normal mode carries an
-A/B spur near -60 dBc that a set working alone does not show (design failure 25).
+ab_prediction runs outside CI (section 2.1) and is met on the drawn core: with the row's eight
+mismatch seeds at tt (`make abtest CORNERS=tt`, `runs/abtest_tt.txt`, commit 628238d, whose
+circuit is the final one) the normal mode's A/B spur measured -59.3 to -55.9 dBc, the test modes
+predicted -58.9 to -55.5 dBc, and the prediction erred by 0.011 to 0.586 dB against 3 dB. Before
+the idle set's units were cleared in test mode (design failure 25) it erred by up to 7.2 dB.
 
 ### 2.1 Simulation cost
 
@@ -160,7 +163,7 @@ ngspice thread a run, with more runs than the 8 cores:
 | conv, first circuit (362 MOS, schematic core) | yes | 1.67 us | 7 | 209,724 | 55,951 | 800 | 45.6 |
 | conv, tt, ss, ff | yes | 1.67 us | 7 | 186,898 to 198,871 | 50,467 to 51,580 | 1,079 to 1,156 | 45.1 to 48.0 |
 | alias, 3 corners x 3 samples | yes | 4.05 us | 28 | 271,660 to 291,772 | 63,908 to 67,602 | 1,563 to 1,680 | 27.0 to 29.0 |
-| abtest, tt x 8 seeds | no | 4.2 us | 7 | 467,030 to 488,720 | 124,140 to 130,230 | 2,624 to 2,729 | 44.8 to 46.9 |
+| abtest, tt x 8 seeds | no | 4.2 us | 7 | 468,050 to 493,560 | 123,540 to 130,230 | 2,353 to 2,484 | 46.7 to 49.2 |
 | reset, tt | no | 2.31 us | 7 | 263,210 | 69,678 | 1,444 | 45.9 |
 | frame, ss and ff | no | 0.23 us | 7 | 24,165 to 25,791 | 6,573 to 6,741 | 150 to 159 | 42.3 to 45.2 |
 | conv at reltol 1e-4, tt | no | 1.67 us | 7 | 432,330 | 124,830 | 2,438 | 104.3 |

@@ -233,25 +233,35 @@ set when the outputs of set A lay 20 ns earlier against the pins. Fix: TM change
 2825 ns, between two vld pulses, and the run lasts 4.2 us, so set B's record (2920 to 4160 ns)
 fits. The guard stays: a record that crosses a mode change is still refused.
 
-## 25. A/B spur of the normal mode that the test modes do not predict (open)
+## 25. A/B spur of the normal mode that the test modes did not predict
 
-With the drawn core, abtest's eight seeds at tt (`make abtest CORNERS=tt`, runs/abtest_tt.txt)
+With the drawn core, abtest's eight seeds at tt (`make abtest CORNERS=tt`, commit 606829a)
 measured A/B spurs of -64.6 to -57.1 dBc in normal mode, and the test modes predicted -71.8 to
--57.5 dBc: every prediction is low, by 0.39 to 7.18 dB, and two seeds miss the 3 dB of
-ab_prediction. The nominal circuit shows the same spur: conv's largest spur is bin 31 at
--59.7 dBc at tt, -60.6 dBc at ss and -58.4 dBc at ff, and a reltol 1e-4 run gives the same, so
-it is the circuit's. The first circuit, with the schematic core and VCMI at 0.15 V, measured
--94 dBc nominal and met the row with 2.07 dB. In a test mode one set works alone; in normal
-mode each set transfers while the other samples, so a coupling between the sets that differs
-between A and B adds to the spur in normal mode only. The core bench, which runs each unit
-alone, puts 0.04 to 0.12 % of gain difference between the sets in the drawn core, which
-accounts for about -66 dBc. Fitting each set's 32 outputs in the normal record and in its
-test-mode record at 0.78125 MHz (a one-off reading of the waveforms of seeds 1 and 7, not one of
-the project's measurements) gives each set 0.89 to 0.97 % more gain in normal mode than alone,
-and set B 0.07 % more of it than set A in both seeds: a coupling from the other set's work that
-is not alike for the two sets. Candidates not yet tested: XA runs next to the VCMI bus in the
-core's centre strip and XB one track further out, and the shared VCMI buffer takes both sets'
-kicks. No fix yet; ab_prediction stays listed with these figures.
+-57.5 dBc: every prediction was low, by 0.39 to 7.18 dB, and two seeds missed the 3 dB of
+ab_prediction. The first circuit, with the schematic core, had met the row with 2.07 dB.
+
+Cause. In the extracted core each unit's right plate couples to SUM by 3.1 to 3.6 fF (the
+transfer switch's source and drain strips side by side, full length on Metal1 and Metal2) and
+to its neighbours' right plates by 0.5 fF. When a unit samples, its left plate goes from the
+input to VCMI and its floating right plate moves by the sample. Units 4 to 6 sample during set
+A's transfer and units 0 to 2 during set B's, so in normal mode each output takes about 0.9 %
+of the other set's concurrent samples. In a test mode the idle set's units kept their charge
+through the idle window and gave it back when they started to track again, during the working
+set's transfer, which cancelled that share. Differential pulses of 0.1 V in one set's sampling
+window (one-off diagnostic runs of the whole circuit at tt, not kept as benches) showed it: the
+next output of set B moved by -1.02 mV with set A idle and by -0.08 mV in normal mode.
+
+Fix. An idle set's units now clear their right plates while SUM is held in reset: fas_seq drives
+a clear per unit (CLRN) from the set's idle window until the second interval of the unit's next
+track, and fas_udrv closes the bottom-plate and common-mode switches on it with the input
+switches open. The same pulses then moved set B's next output by +0.001 mV with set A idle. A
+first version cleared each set only during its window, so BP fell again at the clear's end and
+the records' frame check refused the test-mode records; the clear now holds into the track, so
+BP falls only at a sample. Result: the eight seeds at tt (runs/abtest_tt.txt, commit 628238d)
+measured -59.3 to -55.9 dBc and predicted -58.9 to -55.5 dBc, an error of 0.011 to 0.586 dB.
+The normal mode's spur itself stays near -60 dBc nominal: the sum of those couplings differs
+between the sets by about 1 fF (units 2 and 3 sit beside Cf, whose right plate is SUM), which
+is 0.1 % of the output. sfdr is met with it.
 
 ## 26. Input buses on TopMetal1: rejection barely moved, and alias stopped
 
