@@ -81,6 +81,24 @@ proc udrv_check::placement {clki_falls edges late what} {
     return $reasons
 }
 
+# Every vector's crossings of VDDD/2, as NAME_rise and NAME_fall, after checking the record.
+proc udrv_check::crossings_of {data vddd vectors what} {
+    foreach name [concat time $vectors] {
+        if {![dict exists $data $name]} {error "$what: no vector $name"}
+    }
+    if {![string is double -strict $vddd] || $vddd <= 0} {error "$what: vddd $vddd"}
+    set time [dict get $data time]
+    set half [expr {$vddd / 2.0}]
+    set found {}
+    foreach name $vectors {
+        foreach edge {rise fall} {
+            dict set found ${name}_$edge [::fas_measure::crossings $time [dict get $data $name] \
+                $half $edge]
+        }
+    }
+    return $found
+}
+
 # Judge a record: dict figures (text) and reasons (empty when it passes).
 proc udrv_check::judge {data vddd trk_late smp_late} {
     variable vectors
@@ -90,18 +108,10 @@ proc udrv_check::judge {data vddd trk_late smp_late} {
     variable rise_window
     variable closed_fraction
     variable settle
-    foreach name [concat time $vectors] {
-        if {![dict exists $data $name]} {error "udrv record: no vector $name"}
-    }
-    if {![string is double -strict $vddd] || $vddd <= 0} {error "udrv record: vddd $vddd"}
+    set found [crossings_of $data $vddd $vectors "udrv record"]
+    dict with found {}
     set time [dict get $data time]
-    set half [expr {$vddd / 2.0}]
     set low [expr {$closed_fraction * $vddd}]
-    foreach name $vectors {
-        foreach edge {rise fall} {
-            set ${name}_$edge [::fas_measure::crossings $time [dict get $data $name] $half $edge]
-        }
-    }
     set bp_low_falls [::fas_measure::crossings $time [dict get $data bp] $low fall]
     set bp_low_rises [::fas_measure::crossings $time [dict get $data bp] $low rise]
     set end [lindex $time end]
@@ -235,17 +245,9 @@ proc udrv_check::clear_judge {data vddd} {
     variable clear_settle
     variable closed_fraction
     variable fall_window
-    foreach name [concat time $clear_vectors] {
-        if {![dict exists $data $name]} {error "clear record: no vector $name"}
-    }
-    if {![string is double -strict $vddd] || $vddd <= 0} {error "clear record: vddd $vddd"}
+    set found [crossings_of $data $vddd $clear_vectors "clear record"]
+    dict with found {}
     set time [dict get $data time]
-    set half [expr {$vddd / 2.0}]
-    foreach name $clear_vectors {
-        foreach edge {rise fall} {
-            set ${name}_$edge [::fas_measure::crossings $time [dict get $data $name] $half $edge]
-        }
-    }
     if {[llength $clrn_fall] != 1 || [llength $clrn_rise] != 1
             || [lindex $clrn_rise 0] <= [lindex $clrn_fall 0]} {
         return [dict create figures "" reasons [list "bench: CLRN falls [llength $clrn_fall]\
