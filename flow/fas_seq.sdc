@@ -1,12 +1,11 @@
 # ==============================================================================
 # fas_seq.sdc : sequencer timing against CLKI at the unit drivers, 200 MHz
 # ==============================================================================
-# clk is CLKD, which fas_clkin takes from the CLKI net through two inverters,
-# so the CLKI edges at the drivers are given against CLKD's falling edge at
-# this block's pin. The figures are the worst of ss and ff at -40 and 125 C
-# in runs/clkin_ss_ff.txt (make clkin), each corner's CLKI against its own
-# CLKD: CLKD at 50 %, CLKI at a driver at 10 % of VDDD, where the latch's
-# CLKI device is off.
+# The clock is CLKD at this block's pin, which fas_clkin takes from the CLKI
+# net through two inverters. The CLKI edges at the unit drivers are given
+# against CLKD's fall, each corner's CLKI against its own CLKD, as the worst
+# of runs/clkin_ss_ff.txt (make clkin). CLKI counts at 10 % of VDDD, where
+# the latch's CLKI device is off.
 
 set clk_period 5.0
 
