@@ -93,9 +93,9 @@ with no figure. The same script is the command bench flow of `signoff/sampler.to
 picture (`make doc/fas_seq_layout.png`) is drawn by OpenROAD from the final database that the
 GDS is streamed from.
 
-The deck's global density rules are left out, as they are from signoff's drc of a block: they
-hold for the whole chip after its fill, and the bare 145 um block breaks them (design failure
-28).
+The deck's global density rules are left out, as signoff leaves them out of a block's drc,
+because they hold for the whole chip after its fill. The bare 145 um block breaks them (design
+failure 28).
 
 The SDC (`flow/fas_seq.sdc`) holds every output to the window that the unit drivers need
 (review R1). Its clock is CLKD at the block's pin, which fas_clkin takes from the CLKI net
@@ -112,7 +112,8 @@ against its own CLKD. The SDC uses the bounds in the following table.
 | rises to 10 %, before half a period after CLKD's fall | 0.150 to 0.151 ns | 0.065 to 0.070 ns | 0.1513 ns, the most |
 
 The figures below come from `signoff run signoff/sampler.toml --only spec --items 'logic_*'` on
-commit 9c34f9a, whose flow bench took 356 s on one core; `make flow` gives the same.
+commit 9c34f9a, and the same run on commit 6147e95 gave them again. The flow bench took 356 and
+298 s on one core.
 
 | figure | slow | fast | row, limit | status |
 |---|---|---|---|---|
@@ -122,11 +123,11 @@ commit 9c34f9a, whose flow bench took 356 s on one core; `make flow` gives the s
 
 The worst setup path ends at clr_n[5] at the slow corner, and the worst hold path is the
 reset synchroniser's second stage at the fast corner. The outputs to the drivers change at
-least 0.36 ns after the earliest bound (fast corner). At the slow corner TRK and SMP change
-up to 0.91 ns and CLRN up to 1.04 ns after CLKD falls, which is 1.02 and 1.15 ns after CLKI
-falls through half of VDDD at ss. The unit driver's own tests place TRK and SMP up to 1.1 ns
-late (`tests/udrv`). The die is 145 um square, with 49 flip-flops and 4,384 um2 of cells (38 % of the
-core).
+least 0.36 ns after the bound set by CLKI's fall (fast corner). At the slow corner TRK and SMP
+change up to 0.91 ns and CLRN up to 1.04 ns after CLKD falls, which is 1.02 and 1.15 ns after
+CLKI falls through half of VDDD at ss. The unit driver's own tests place TRK and SMP up to
+1.1 ns late (`tests/udrv`). The die is 145 um square, with 49 flip-flops and 4,384 um2 of cells
+(38 % of the core).
 
 ## 2. Results
 
