@@ -60,8 +60,8 @@ capacitors of each side (8 Cu and 4 Cf units) stand in one common-centroid array
 and B interleaved and Cf in the centre, P and N mirrored, inside a ring of dummy capacitors tied
 to VSS; each unit's switches sit beside its capacitors in one orientation, with equal wires to
 SUM and from the drivers. `signoff run signoff/fas_core.toml` checks DRC, LVS and the extraction
-and measures core_rejection on the extracted core: SIGNOFF PASS on
-commit 5000988 (zero DRC errors, an LVS match, 90 extracted transistors, 58,105 um2), with
+and measures core_rejection on the extracted core: SIGNOFF PASS in the CI run of
+commit b2c7c12 (zero DRC errors, an LVS match, 90 extracted transistors, 58,105 um2), with
 core_rejection 34.14 to 34.32 dB at tt over the row's three mismatch samples. The locked row
 names no corners, so signoff runs it at tt alone; `make crossings` runs the same bench at ss
 and ff with three samples each (33.16 to 34.44 dB) and, nominal, at the three crossing corners
@@ -132,10 +132,8 @@ CLKI falls through half of VDDD at ss. The unit driver's own tests place TRK and
 ## 2. Results
 
 The table gives each row of the specification with its worst figure over the corners and
-mismatch samples that the row names, from `signoff run signoff/sampler.toml` on commit 5000988
-(2026-12-21; the final commit has the same circuit and CI benches, and its CI run repeats these
-figures), printed by
-`tclsh scripts/results.tcl` from that run. Every whole-circuit row (main_typical, main_corners,
+mismatch samples that the row names, from the sign-off run of `.ci/run` on a clean clone of
+commit b2c7c12 (2026-12-21), printed by `tclsh scripts/results.tcl` from that run. Every whole-circuit row (main_typical, main_corners,
 startup, rejection_250, rejection_300, sfdr) simulates the core extracted from its layout with
 the other blocks from their schematics and the estimated wire loads between them; signoff's
 status column calls this "on the schematic" because seven of the eight blocks are. The OTA rows
@@ -144,12 +142,12 @@ capacitances). Rows marked pending stand in `signoff/pending` with their reasons
 
 | row | limit | worst | corner | status |
 |---|---|---|---|---|
-| main_typical | at least 40 dB | 59.553 dB | tt | met on the schematic |
-| main_corners | at least 40 dB | 57.25 dB | ff | met on the schematic |
-| startup | at most 200 ns | 80.002 ns | tt | met on the schematic |
-| rejection_250 | at least 30 dB | 32.622 dB | ss sample 3 | met on the schematic |
-| rejection_300 | at least 30 dB | 38.141 dB | ff sample 2 | met on the schematic |
-| sfdr | at least 50 dB | 58.384 dB | ff | met on the schematic |
+| main_typical | at least 40 dB | 59.634 dB | tt | met on the schematic |
+| main_corners | at least 40 dB | 57.074 dB | ff | met on the schematic |
+| startup | at most 200 ns | 60.002 ns | tt | met on the schematic |
+| rejection_250 | at least 30 dB | 34.104 dB | tt sample 1 | met on the schematic |
+| rejection_300 | at least 30 dB | 36.735 dB | ss sample 3 | met on the schematic |
+| sfdr | at least 50 dB | 58.178 dB | ff | met on the schematic |
 | ota_settling | at most 8 ns | 7.1942 ns | ss temp=125 | met on the schematic |
 | ota_phase_margin | at least 60 deg | 85.213 deg | ff temp=-40 | met on the schematic |
 | cm_phase_margin | at least 60 deg | 108.19 deg | ss temp=-40 | met on the schematic |
@@ -160,35 +158,37 @@ capacitances). Rows marked pending stand in `signoff/pending` with their reasons
 | model_agreement | at most 0.2 dB | - | - | pending: not measured |
 | logic_bench | at most 0 | 0 | tt | met |
 | logic_reset | at most 0 | 0 | tt | met |
-| logic_route | at most 0 | - | - | pending: not measured |
-| logic_setup_slack | at least 0 ns | - | - | pending: not measured |
-| logic_hold_slack | at least 0 ns | - | - | pending: not measured |
-| rejection_250_stretch | at least 33 dB | 32.622 dB | ss sample 3 | missed on the schematic (stretch) |
-| rejection_300_stretch | at least 33 dB | 38.141 dB | ff sample 2 | met on the schematic (stretch) |
+| logic_route | at most 0 | 0 | tt | met |
+| logic_setup_slack | at least 0 ns | 1.3117 ns | tt | met |
+| logic_hold_slack | at least 0 ns | 0.119 ns | tt | met |
+| rejection_250_stretch | at least 33 dB | 34.104 dB | tt sample 1 | met on the schematic (stretch) |
+| rejection_300_stretch | at least 33 dB | 36.735 dB | ss sample 3 | met on the schematic (stretch) |
 | ab_spur_model | at least 60 dB | - | - | not measured (stretch) |
 
-The rows logic_route, logic_setup_slack and logic_hold_slack were measured after that run by
-the bench flow, on commit 9c34f9a (section 1.2): no violation, 1.3117 ns and 0.119 ns, all met.
-
-At typical the whole circuit converts with 59.6 dB SNDR, 59.7 dB SFDR and -0.23 dB passband
-gain; at ss, -40 C, 1.08 V with 59.0 and 60.6 dB; at ff, 125 C, 1.32 V with 57.3 and 58.4 dB
+At typical the whole circuit converts with 59.6 dB SNDR, 59.9 dB SFDR and -0.23 dB passband
+gain; at ss, -40 C, 1.08 V with 58.8 and 60.1 dB; at ff, 125 C, 1.32 V with 57.1 and 58.2 dB
 (conv, the same run). The largest spur at every corner is the A/B spur at 24.22 MHz (bin 31 of
-64), -59.7 dBc at tt: the two sets' complex gains differ by about 0.2 %. The same run at reltol
-1e-4 gives the same spur (`runs/tolerance_conv_tt.txt`), so it is the circuit's. The core bench
+64), -59.9 dBc at tt, -60.1 dBc at ss and -58.2 dBc at ff (read from that run's records with the
+project's DFT): the two sets' complex gains differ by about 0.2 %. A reltol 1e-4 run before the
+drivers' clear gave the same spur (`runs/tolerance_conv_tt.txt`), so it is the circuit's. The core bench
 puts 0.04 to 0.12 % of gain difference between the sets in the drawn core (section 1.1). The
 rest comes from the other set's samples: each right plate couples to SUM by 3.1 to 3.6 fF and to
 its neighbours' by 0.5 fF in the extraction, units 4 to 6 sample during set A's transfer and
 units 0 to 2 during set B's, and the sum of those couplings differs between the sets by about
 1 fF, or 0.1 % of the output. The test modes see the same coupling, so the tester's prediction
 holds (design failure 25). The first circuit, with the schematic core and
-VCMI at 0.15 V, gave 65.9 dB SFDR. Output settles from power-up within 60 to 80 ns of the reset
-release (startup; records start 200 ns after the release). The means over the record are VCMI
-249.8 mV and VCMO 548.7 mV at tt (239.9 and 525.8 mV at ss, 255.9 and 563.2 mV at ff). Rejection
-of the folding tones, three mismatch samples at each corner: 32.6 to 34.7 dB at 250.78125 MHz
-and 38.1 to 42.6 dB at 300.78125 MHz.
+VCMI at 0.15 V, gave 65.9 dB SFDR. Output settles from power-up within 60 ns of the reset
+release at every corner (startup; records start 200 ns after the release). The means over the
+record are VCMI 249.9 mV and VCMO 548.6 mV at tt (239.9 and 525.8 mV at ss, 255.9 and 563.2 mV
+at ff). Rejection of the folding tones, three mismatch samples at each corner: 34.1 to 34.8 dB
+at 250.78125 MHz and 36.7 to 42.2 dB at 300.78125 MHz. The unit drivers' two added transistors
+change every device's mismatch draw for a given seed, so these samples are not those of earlier
+runs.
 
 Outside CI, with the commands of section 4, each recorded in `runs/` (schematic blocks with
-the extracted core, at tt unless named):
+the extracted core, at tt unless named). These records, but abtest's, were made before the unit
+drivers got their clear input; in normal operation the clear stays off, and the drivers differ
+only by two transistors on the bottom-plate gate's TRK paths, none on its sampling edge.
 - RST_N asserted again mid-frame at 610 ns: the outputs settle 80 ns after its release
   (`make reset`).
 - ota_tran with ten mismatch samples at 27 C: settling 5.33 to 5.53 ns, every device at least
@@ -210,33 +210,35 @@ the idle set's units were cleared in test mode (design failure 25) it erred by u
 
 Every whole-circuit bench prints its Newton iterations, time points, MOS instances, CPU seconds
 and device evaluations (iterations times MOS instances) per simulated microsecond. conv and alias
-are from the sign-off run above (commit 5000988), the others from their records in `runs/`; one
+are from the sign-off run above (commit b2c7c12), the others from their records in `runs/`; one
 ngspice thread a run, with more runs than the 8 cores:
 
 | bench | in CI | simulated | truncation tolerance | Newton iterations | time points | CPU s a run | M evaluations / us |
 |---|---|---|---|---|---|---|---|
 | conv, first circuit (362 MOS, schematic core) | yes | 1.67 us | 7 | 209,724 | 55,951 | 800 | 45.6 |
-| conv, tt, ss, ff | yes | 1.67 us | 7 | 186,898 to 198,871 | 50,467 to 51,580 | 1,079 to 1,156 | 45.1 to 48.0 |
-| alias, 3 corners x 3 samples | yes | 4.05 us | 28 | 271,660 to 291,772 | 63,908 to 67,602 | 1,563 to 1,680 | 27.0 to 29.0 |
+| conv, tt, ss, ff | yes | 1.67 us | 7 | 188,472 to 202,119 | 50,242 to 51,831 | 1,077 to 1,178 | 47.3 to 50.7 |
+| alias, 3 corners x 3 samples | yes | 4.05 us | 28 | 276,206 to 294,903 | 63,348 to 67,618 | 1,599 to 1,700 | 28.6 to 30.5 |
 | abtest, tt x 8 seeds | no | 4.2 us | 7 | 468,050 to 493,560 | 123,540 to 130,230 | 2,353 to 2,484 | 46.7 to 49.2 |
 | reset, tt | no | 2.31 us | 7 | 263,210 | 69,678 | 1,444 | 45.9 |
 | frame, ss and ff | no | 0.23 us | 7 | 24,165 to 25,791 | 6,573 to 6,741 | 150 to 159 | 42.3 to 45.2 |
 | conv at reltol 1e-4, tt | no | 1.67 us | 7 | 432,330 | 124,830 | 2,438 | 104.3 |
 
-All rows but the first have 403 MOS instances (the drawn core has 90). The CPU seconds are the
+conv, alias and abtest have 419 MOS instances, reset, frame and the reltol 1e-4 run 403, from
+before the unit drivers' clear (the drawn core has 90). The CPU seconds are the
 ngspice process's own, taken with more runs than cores, so they read high against a quiet
 machine; the first row's is from one run on this machine type.
 
 The first circuit that converted cost 45.6 M device evaluations per microsecond (conv at tt:
 209,724 iterations, 55,951 time points, 362 MOS, 1.67 us); the plan's budget is 15 M. conv costs
-the same per microsecond today with 403 MOS instead of 362 (9 % fewer iterations a microsecond
-at tt), so the budget is not met; design failure 22 gives the three attempts. What brought alias
+about the same per microsecond today with 419 MOS instead of 362 (8 % fewer iterations a
+microsecond at tt), so the budget is not met; design failure 22 gives the three attempts. What brought alias
 into CI is its truncation tolerance: alias runs at 28 against XSPICE's 7, 38 % fewer
 evaluations. Its figures against a reltol 1e-4 run at tt (`runs/tolerance_alias_tt.txt`): 34.35
 dB at 250.78125 MHz and 39.26 dB at 300.78125 MHz, against 34.69 and 38.27 dB, so 0.34 dB low
-and 0.99 dB high, far inside the rows' margins (worst 32.6 and 38.1 dB against 30). conv keeps
-7, and at tt reads 59.55 dB SNDR, 59.73 dB SFDR and -0.229 dB gain against 59.60 dB, 59.73 dB
-and -0.232 dB at reltol 1e-4 (`runs/tolerance_conv_tt.txt`). abtest, whose spurs can lie near
+and 0.99 dB high, far inside the rows' margins (worst 34.1 and 36.7 dB against 30). conv keeps
+7, and at tt read 59.55 dB SNDR, 59.73 dB SFDR and -0.229 dB gain against 59.60 dB, 59.73 dB
+and -0.232 dB at reltol 1e-4 (`runs/tolerance_conv_tt.txt`); both records are from before the
+drivers' clear. abtest, whose spurs can lie near
 -80 dBc, keeps the default tolerance, and its eight runs would take CI past 60 minutes, so it
 stays in `benches/long.toml` with its recorded run.
 
@@ -324,5 +326,5 @@ is signed off, and SIGNOFF OPEN means that every failure is listed in `signoff/p
 | tests/ | tcltests of the libraries (tests/tcl), own tests of the unit driver (tests/udrv) and of the switches (tests/ron), planted faults (tests/faults), test inputs (tests/cases) |
 | signoff/ | the locked limits, the configurations of the sampler and of the drawn core, and the list of open items |
 | scripts/ | the make targets |
-| doc/ | the review table, the design failures and the layout pictures |
+| doc/ | the datasheet (`doc/datasheet.md`), the review table, the design failures and the layout pictures |
 | runs/ | recorded long runs |
