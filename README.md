@@ -242,10 +242,12 @@ drivers' clear. abtest, whose spurs can lie near
 -80 dBc, keeps the default tolerance, and its eight runs would take CI past 60 minutes, so it
 stays in `benches/long.toml` with its recorded run.
 
-`.ci/run` on a clean clone of commit b99a86e, with the lock beside it, passed in 2,828 s of wall
-time on 8 cores (one `make core_rc` run shared the machine for its first 22 minutes); its
-sign-off run of the sampler ends SIGNOFF OPEN with only listed items open, and repeats the table
-above figure for figure.
+`.ci/run` on a clean clone of commit b2c7c12, with the lock beside it, passed in 3,680 s of wall
+time on 8 cores, its four suites all passing. Its sign-off run of the sampler ends SIGNOFF OPEN
+with only listed rows open (power, ab_prediction and model_agreement), and that of fas_core
+ends SIGNOFF PASS. That is past the 60 minutes that the cost work aimed at: the flow bench (about
+5 minutes of one core) and the set-B capacitor fault, whose sfdr row takes three conv runs (the
+faults check took 829 s), came after the 2,828 s run of commit b99a86e.
 
 ## 3. Operation and interfaces
 
