@@ -171,21 +171,24 @@ proc udrv_selftest::run {} {
 # BP raised 0.3 ns into it until the third sample, each fault changing one thing.
 proc udrv_selftest::clear_record {faults} {
     variable vddd
-    set timing [dict merge {bp_up 1 in_bump {} bp_fall 120e-12 glitch {}} $faults]
+    variable clean
+    set timing [dict merge [list bp_up 1 in_bump {} bp_fall [dict get $clean bp_fall] glitch {}] \
+        $faults]
     # CLKI, TRK and SMP from the clean record; BP's and IN's edges as it builds
-    # them, the third sample's BP fall from bp_fall
+    # them from the clean timing, the third sample's BP fall from bp_fall
     set record [record {}]
     set bp {}
     set in {}
     for {set frame 0} {$frame < 4} {incr frame} {
         set base [expr {$frame * 40e-9}]
-        set bp_rise [expr {$base + 3.2e-9}]
+        set bp_rise [expr {$base + 2.7e-9 + [dict get $clean bp_rise]}]
         if {!($frame == 2 && [dict get $timing bp_up])} {lappend bp $bp_rise}
         lappend in [expr {$bp_rise + 0.2e-9}]
         if {$frame < 3} {
-            set bp_fall [expr {$base + 10.2e-9 + ($frame == 2 ? [dict get $timing bp_fall] : 120e-12)}]
+            set late [dict get [expr {$frame == 2 ? $timing : $clean}] bp_fall]
+            set bp_fall [expr {$base + 10.2e-9 + $late}]
             lappend bp $bp_fall
-            lappend in [expr {$bp_fall + 300e-12}]
+            lappend in [expr {$bp_fall + [dict get $clean in_after]}]
         }
         if {$frame == 1 && [dict get $timing bp_up]} {lappend bp 53.0e-9}
     }
@@ -195,17 +198,17 @@ proc udrv_selftest::clear_record {faults} {
         [corners [concat $bp $in $clrn] [dict get $timing in_bump]]]]
     set end [lindex [dict get $record time] end]
     set times [lmap t $times {expr {$t >= 0 && $t <= $end ? $t : [continue]}}]
-    set clean [dict create time $times]
+    set result [dict create time $times]
     foreach name {clki trk smp} {
-        dict set clean $name [lmap t $times {
+        dict set result $name [lmap t $times {
             ::fas_measure::value_at [dict get $record time] [dict get $record $name] $t
         }]
     }
     # CLRN starts high
-    dict set clean clrn [lmap value [logic $times $clrn] {expr {$vddd - $value}}]
-    dict set clean bp [logic $times $bp]
-    dict set clean in [logic $times $in [dict get $timing in_bump]]
-    return $clean
+    dict set result clrn [lmap value [logic $times $clrn] {expr {$vddd - $value}}]
+    dict set result bp [logic $times $bp]
+    dict set result in [logic $times $in [dict get $timing in_bump]]
+    return $result
 }
 
 # Known answers of the clear check: a flat list of name, figures and reasons.
