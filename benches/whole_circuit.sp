@@ -1,12 +1,7 @@
 * ==========================================================================
-* whole_circuit.sp : supplies, clock, reference and load of the sampler
+* whole_circuit.sp : the sampler with its sequencer RTL, in its rig
 * ==========================================================================
 * Shared by the whole-circuit decks, which add the input and the test mode.
-* Every run starts from power-up with all nodes at 0 V (tran ... uic): an
-* operating point takes minutes of gmin stepping through the latches and
-* leaves no defined state. RST_N is low until 20 ns, so the frame origin (the
-* first possible sampling edge of unit 0) is at 30 ns and the outputs are
-* taken 80 ns + 20 ns x n after the start.
 
 .include ../cells/fas_core.sp
 .include ../cells/fas_udrv.sp
@@ -18,31 +13,4 @@
 .include ../cells/fas_bias.sp
 .include ../cells/fas_top.sp
 .include fas_seq_rtl.sp
-.include next_stage.sp
-
-* ---- supplies and reference: power-up in 5 ns ----------------------------------
-VDDA VDDA 0 pwl(0 0 5n {vdd})
-VDDD VDDD 0 pwl(0 0 5n {vddd})
-IREF VDDA IREF 10u
-
-* ---- clock: 50 ps edges through 50 ohm ---------------------------------------
-VCK SCLK 0 pulse(0 {vddd} 0 50p 50p 2.45n 5n)
-RCK SCLK CLK 50
-
-* ---- reset released at 20 ns ------------------------------------------------------
-* asserted again for 30 ns at rst_again, which a deck sets past its end unless
-* it tests a restart
-VRST RST_N 0 pwl(0 0 20n 0 20.05n {vddd} {rst_again} {vddd} {rst_again + 50p} 0
-+ {rst_again + 30n} 0 {rst_again + 30.05n} {vddd})
-
-* ---- input legs: 25 ohm each from the source nodes SINP, SINN -----------------------
-RSP SINP INP 25
-RSN SINN INN 25
-
-* ---- sampler and its next stage ------------------------------------------------------
-XDUT VDDA VDDD 0 INP INN CLK RST_N TM0 TM1 IREF OUTP OUTN VLD fas_top
-XNEXT OUTP OUTN VLD CLK fas_next_stage
-
-.save v(outp) v(outn) v(clk) v(vld) v(rst_n) v(xdut.xa) v(xdut.xb)
-+ v(xdut.bp0) v(xdut.bp1) v(xdut.bp2) v(xdut.bp3) v(xdut.bp4) v(xdut.bp5) v(xdut.bp6) v(xdut.bp7)
-+ v(xnext.loadp) v(xnext.loadn) v(xnext.conn) v(xnext.hold) v(xdut.vcmi) v(xdut.vcmo)
+.include rig.sp
