@@ -7,7 +7,8 @@ LAYOUT  := build/layout/fas_core.gds
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout sim test abtest frame reset core_rc mismatch tolerance crossings clkin flow clean
+.PHONY: all rtl layout sim test abtest frame reset core_rc mismatch tolerance crossings clkin flow clean \
+        model model_rejection model_linearity model_spectrum model_abtest
 
 all: rtl
 
@@ -65,6 +66,15 @@ tolerance: rtl layout
 # ---- each block's shortest bench at the crossing corners, recorded in runs/ --------------
 crossings: rtl layout
 	tclsh scripts/crossings.tcl
+
+# ---- the real-number model: figures of one parameter file, and its long records in runs/ ------
+PARAMETERS ?= tests/cases/model_nominal.txt
+
+model:
+	tclsh scripts/model.tcl $(PARAMETERS)
+
+model_rejection model_linearity model_spectrum model_abtest:
+	tclsh scripts/model_runs.tcl $(@:model_%=%)
 
 clean:
 	rm -rf build
