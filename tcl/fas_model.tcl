@@ -177,6 +177,7 @@ proc fas_model::command {parameters record options} {
 # Runs the model once with a parameter file and writes its record.
 proc fas_model::run {parameters record args} {
     if {![file isfile $parameters]} {error "run: no parameter file $parameters"}
+    file mkdir [file dirname $record]
     file delete -force $record
     set command [command $parameters $record $args]
     if {[catch {exec {*}$command 2>@1} message options]} {
@@ -201,6 +202,7 @@ proc fas_model::run_batch {jobs {limit 2}} {
         if {![file isfile $parameters]} {error "run_batch: no parameter file $parameters"}
         if {[file normalize $record] in $records} {error "run_batch: two jobs write $record"}
         lappend records [file normalize $record]
+        file mkdir [file dirname $record]
         file delete -force $record
     }
     build
@@ -426,7 +428,7 @@ proc fas_model::tone_jobs {parameters frequency folder} {
     variable output_period
     set stop [expr {$record_start + 64 * $output_period}]
     set bin [output_bin $frequency]
-    set name [file join $folder [format tone_%.6f $frequency]]
+    set name [file join $folder [format tone_%.5f [expr {$frequency / 1e6}]]]
     set jobs [list [list $parameters $name.txt [list -frequency $frequency -stop $stop]]]
     if {$bin == 0 || $bin == 32} {
         lappend jobs [list $parameters ${name}_90.txt \
@@ -442,7 +444,7 @@ proc fas_model::tone_gain_of {frequency folder} {
     variable full_scale
     variable record_start
     set bin [output_bin $frequency]
-    set name [file join $folder [format tone_%.6f $frequency]]
+    set name [file join $folder [format tone_%.5f [expr {$frequency / 1e6}]]]
     set bins [fas_measure::dft [dict get [take [read_record $name.txt] 64 $record_start] samples]]
     if {$bin == 0 || $bin == 32} {
         set at0 [lindex $bins $bin 0]
