@@ -81,6 +81,10 @@ proc rejection {parameters} {
     foreach tone {199.21875 249.21875 250.00000 250.78125 299.21875 300.00000 300.78125} {
         note "rejection at $tone MHz: [format %.3f [dict get $found $tone]] dB"
     }
+    if {[dict get $found 250.00000] > 150 || [dict get $found 300.00000] > 150} {
+        note "The units of this file are equal, so the zeros at 250 and 300 MHz are exact and\
+            their figures are the model's numerical floor."
+    }
     list "frequency_mhz gain_db rejection_db output_bin" $rows
 }
 
@@ -99,6 +103,9 @@ proc linearity {parameters} {
             [list -frequency $passband -amplitude $amplitude -stop [expr {$start + 64 * $period}]]]
     }
     note "[llength $levels] amplitudes from -40 to 0 dBFS at 200.78125 MHz, 64 outputs each"
+    if {[dict get [fas_model::read_parameters $parameters] noise_uv] == 0} {
+        note "noise_uv is 0 in this file, so SNDR is the distortion alone."
+    }
     fas_model::run_batch $all $jobs
 
     set rows {}
@@ -203,7 +210,8 @@ proc abtest {files} {
             [list -schedule abtest -stop $fas_model::abtest_stop]]
     }
     note "[llength $sources] runs of the A/B schedule: normal from 0, TM = 01 at\
-        [expr {$fas_model::to_a * 1e9}] ns, TM = 10 at [expr {$fas_model::to_b * 1e9}] ns"
+        [expr {$fas_model::to_a * 1e9}] ns, TM = 10 at [expr {$fas_model::to_b * 1e9}] ns;\
+        sets 1 to [llength $files] are the files in the order given, the others drawn"
     fas_model::run_batch $all $jobs
 
     set rows {}
@@ -220,7 +228,7 @@ proc abtest {files} {
         incr counted $counts
         set label [expr {$index <= [llength $files] ? [file tail $path] : "drawn_[expr {$index - [llength $files]}]"}]
         lappend rows [table_line [list $index $measured_dbc $predicted_dbc $pred_err_db $counts] \
-            {%d %.3f %.3f %.4f %d}]
+            {%d %.4f %.4f %.3e %d}]
         if {$pred_err_db > $worst} {
             set worst $pred_err_db
             set worst_set $label
@@ -232,7 +240,7 @@ proc abtest {files} {
         }
         if {$index <= [llength $files]} {
             note "$label: measured [format %.3f $measured_dbc] dBc, predicted\
-                [format %.3f $predicted_dbc] dBc, error [format %.4f $pred_err_db] dB,\
+                [format %.3f $predicted_dbc] dBc, error [format %.2e $pred_err_db] dB,\
                 $offset_cycles cycles"
         }
     }
@@ -242,7 +250,7 @@ proc abtest {files} {
         above -80 dBc"
     note "sets = [llength $rows], misses = [llength $misses]\
         ([expr {[llength $misses] ? [join $misses {, }] : "none"}]),\
-        worst_error_db = [format %.4f $worst] ($worst_set)"
+        worst_error_db = [format %.3e $worst] ($worst_set)"
     set ::status [expr {[llength $misses] > 0}]
     list "set measured_dbc predicted_dbc error_db above_80_dbc" $rows
 }
