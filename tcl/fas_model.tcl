@@ -434,7 +434,7 @@ proc fas_model::tone_jobs {parameters frequency folder} {
         lappend jobs [list $parameters ${name}_90.txt \
                 [list -frequency $frequency -stop $stop -phase 90.0]] \
             [list $parameters [file join $folder zero.txt] \
-                [list -frequency $frequency -amplitude 0.0 -stop $stop]]
+                [list -frequency 0.0 -amplitude 0.0 -stop $stop]]
     }
     return $jobs
 }

@@ -100,6 +100,7 @@ set small [variant small $ideal {unit5_weight 0.2375}]
 set slow [variant slow $ideal {ota_tau_ns 4.0 offset_a_mv 1.0 offset_b_mv -2.0}]
 set slewing [variant slewing $ideal {ota_slew_v_per_ns 0.02 ota_tau_ns 0.9}]
 set noisy [variant noisy $ideal {noise_uv 100}]
+set offset [variant offset $ideal {offset_a_mv 1.0 offset_b_mv -2.0}]
 foreach {name parameters options} [list \
         ideal_low $ideal_file [list -frequency $low -stop $stop] \
         ideal_high $ideal_file [list -frequency $high -stop $stop] \
@@ -113,7 +114,10 @@ foreach {name parameters options} [list \
         noisy $noisy [list -amplitude 0 -stop [expr {$start + 400 * 20e-9}]]] {
     lappend runs [list $parameters [file join $folder $name.txt] $options]
 }
-fas_model::run_batch $runs
+foreach frequency {200e6 225e6} {
+    lappend runs {*}[fas_model::tone_jobs $offset $frequency [file join $folder tones]]
+}
+fas_model::run_batch [lsort -unique $runs]
 
 # ---- parameter files ------------------------------------------------------------
 
@@ -297,12 +301,30 @@ test bin-2.1 {a tone that is not coherent} -body {
     fas_model::output_bin 200.5e6
 } -returnCodes error -result {output_bin: 200.5e6 Hz is not a multiple of 0.78125 MHz}
 
+test run-2.1 {an option the model does not take} -body {
+    fas_model::run $ideal_file [file join $folder option.txt] -stop 100e-9 -level 3
+} -returnCodes error -match glob -result {run: unknown option -level *}
+
+test run-2.2 {a run with no stop time} -body {
+    fas_model::run $ideal_file [file join $folder option.txt]
+} -returnCodes error -result {run: no -stop time}
+
+test abtest-2.1 {the tester procedure refuses a record without the two mode changes} -body {
+    fas_model::abtest_prediction [record_file modes.txt 80]
+} -returnCodes error -match glob -result {record refused: *modes.txt: TM does not change to 01 and then to 10}
+
 # ---- known answers of the model ---------------------------------------------------
 
 # |sum over the four taps of exp(-j 2 pi f k T)|
 proc boxcar {frequency} {
-    set x [expr {$::pi * $frequency * 5e-9}]
-    expr {abs(sin(4 * $x) / sin($x))}
+    set real 0.0
+    set imaginary 0.0
+    foreach tap {0 1 2 3} {
+        set angle [expr {-2 * $::pi * $frequency * $tap * 5e-9}]
+        set real [expr {$real + cos($angle)}]
+        set imaginary [expr {$imaginary + sin($angle)}]
+    }
+    expr {hypot($real, $imaginary)}
 }
 proc rc {frequency} {
     expr {1.0 / hypot(1, 2 * $::pi * $frequency * 25e-12)}
@@ -378,6 +400,18 @@ test model-5.3 {slewing: 0.2 V at 0.02 V/ns slews for 9.1 ns, then settles with 
         {*}[dict get [fas_model::read_record [file join $folder slewing_down.txt]] samples]
 } -match within -result [list {*}[lrepeat 6 [expr {0.2 - 0.018 * exp(-3.4 / 0.9)}]] \
     {*}[lrepeat 6 [expr {-0.2 + 0.018 * exp(-3.4 / 0.9)}]] 1e-12]
+
+test model-7.1 {a tone on bin 0 (200 MHz): its gain from two phases less the offsets' record} -body {
+    dict get [fas_model::tone_gain_of 200e6 [file join $folder tones]] gain_db
+} -match within -result [list [expr {20 * log10(0.25 * [boxcar 200e6] * [rc 200e6])}] 0.001]
+
+test model-7.2 {a tone on bin 32 (225 MHz), where the offsets alternate} -body {
+    dict get [fas_model::tone_gain_of 225e6 [file join $folder tones]] gain_db
+} -match within -result [list [expr {20 * log10(0.25 * [boxcar 225e6] * [rc 225e6])}] 0.001]
+
+test model-7.3 {the 225 MHz tone's boxcar gain is 1 / sin(pi / 8)} -body {
+    boxcar 225e6
+} -match within -result [list [expr {1 / sin($pi / 8)}] 1e-9]
 
 test model-6.1 {noise of 100 uV rms on every output, within its estimate's spread} -body {
     set samples [dict get [fas_model::take [fas_model::read_record \

@@ -185,7 +185,7 @@ at 250.78125 MHz and 36.7 to 42.2 dB at 300.78125 MHz. The unit drivers' two add
 change every device's mismatch draw for a given seed, so these samples are not those of earlier
 runs.
 
-Outside CI, with the commands of section 4, each recorded in `runs/` (schematic blocks with
+Outside CI, with the commands of section 5, each recorded in `runs/` (schematic blocks with
 the extracted core, at tt unless named). These records, but abtest's, were made before the unit
 drivers got their clear input; in normal operation the clear stays off, and the drivers differ
 only by two transistors on the bottom-plate gate's TRK paths, none on its sampling edge.
@@ -283,7 +283,98 @@ its transfer window, where SUM is held in reset, until the second interval of th
 its units keep their bottom-plate switches closed with the left plates on VCMI, so their right
 plates restart tracking from VCMI as they do after a transfer (design failure 25).
 
-## 4. Commands
+## 4. Real-number model
+
+`model/fas_sampler.sv` models the sampler with real numbers around the sequencer's own RTL, so
+its timing and test modes are exactly those of `rtl/fas_seq.sv`. Its ports are clk, rst_n,
+tm[1:0], vin (the differential input in volts, a real), vout (the differential output in volts,
+a real) and vld. Unit k tracks vin through a first-order RC of time constant tau_k while TRK_k
+is high, starting from the reset state that a transfer or an idle set's clear leaves, and holds
+its value at t_e + 1 ns + instant_k. Here t_e is the rising CLK edge at which SMP_k is high, the
+edge that the unit driver latches, and the 1 ns latency is common to every unit, so it only
+turns the output's phase. At the rising edge of XFA (XFB) the set's four held values v_k give
+
+    V_lin = sum of weight_k x v_k
+    V     = V_lin x (1 - ota_gain_error x (V_lin / 0.2 V)^2) + offset of the set + noise
+
+with the noise Gaussian, noise_uv rms, from a fixed seed. The output is 0 V while RCF holds the
+reset. From there it slews toward V at ota_slew_v_per_ns while |V - vout| exceeds the slew rate
+times ota_tau_ns, then settles exponentially with ota_tau_ns, its slope continuous where the two
+meet. The next stage takes vout at the rising CLK edge inside VLD.
+
+The testbench `model/fas_sampler_tb.sv` drives CLK at 200 MHz from a rising edge at 0, releases
+RST_N at 20 ns, and updates vin every 5 ps, half a step off the CLK edges, with the tone
+A cos(2 pi f t + phase). The model integrates each unit's RC exactly over the piecewise-linear
+input between updates and up to the sampling instant. With ideal parameters
+(`tests/cases/model_ideal.txt`) the tests hold the model's own error floor far below the figures
+it serves: a full-scale tone's SNDR above 120 dB, its passband gain within 0.001 dB of
+20 log10(weight x |boxcar| x |RC|), and the rejection at 250.78125 MHz within 0.001 dB of the
+boxcar's 35.317 dB with the RC's 0.002 dB added. They also check the phase that a later instant
+gives, the A/B spur of a set-B unit 5 % small against |GA - GB| / |GA + GB|, the third harmonic
+of the gain error, the settling and slewing law, the offsets of each set and the noise.
+
+### 4.1 Parameter file
+
+The model reads its parameters from a text file of `name = value` lines, in which # starts a
+comment and blank lines are ignored. Every name of the following table must appear exactly once,
+with a plain decimal number (1.5, -18.4, 2e-3); a missing, repeated, unknown or non-numeric name
+stops the run with a message that names the file, the line and the parameter.
+
+| name | unit | meaning |
+|---|---|---|
+| unit0_weight .. unit7_weight | V/V | held output per input volt of the unit, small signal and settled |
+| unit0_tau_ps .. unit7_tau_ps | ps | tracking time constant, above 0 |
+| unit0_instant_ps .. unit7_instant_ps | ps | the unit's sampling instant after the common 1 ns latency, -1000 to 1000 ps; positive is later |
+| offset_a_mv, offset_b_mv | mV | output offset of each set |
+| ota_tau_ns | ns | settling time constant of the transfer, above 0 |
+| ota_slew_v_per_ns | V/ns | differential slew rate, above 0 |
+| ota_gain_error | 1 | static gain error at 0.2 V, V = V_lin (1 - g (V_lin / 0.2 V)^2) |
+| noise_uv | uV | rms differential noise of one output, 0 for none |
+
+Note that the tracking RC delays the held value by about tau, so the instant that
+`fas_taps::sample_instant` reads from a unit's complex gain at f is
+instant_k - atan(2 pi f tau_k) / (2 pi f), plus the 1 ns latency on the model.
+
+### 4.2 Commands and records
+
+`tclsh scripts/model.tcl PARAMETERS ?FOLDER?` runs the model on a full-scale 200.78125 MHz tone in
+normal mode and prints, from its 64 outputs from 220 ns, `gain_db` (bin 1, as conv's gain_db),
+`ab_suppr_db` (the carrier over the A/B spur in bin 31), `spur_dbc`, `sndr_db`, `sfdr_db` and
+`first_sample_ns`; it exits non-zero on any failure, so a command bench can call it. The package
+`fas_model` compiles the model once into `build/model/`, runs it (two runs at a time in a batch),
+reads its records and measures them with fas_measure's own procedures. A record holds one line
+`out TIME SET VALUE` for each taken output (time in ns, set A or B, value in V), a line
+`mode TIME TM` at the start and at each change of TM, and a last line `end TIME COUNT`. The reader
+refuses a garbled line, a missing file, a record without its end line or shorter than asked,
+sets that do not alternate in normal mode, and a mode change inside a record.
+
+The long records on the model are written by `scripts/model_runs.tcl` as tables
+(`runs/model_NAME.dat`, one `#` line naming the columns) beside a record of the command, commit,
+date, parameter files and figures (`runs/model_NAME.txt`). Until the command bench writes
+parameter files from block runs, they run on the project's test inputs: `model_nominal.txt`,
+written by hand, and eight files perturbed from it by `tests/cases/make_model_seeds.tcl`. Their
+figures describe those inputs, not the circuit, and the runs are to be made again with block-run
+parameters. The runs of commit 203b2fb gave the following figures.
+
+| record | what it runs | figures |
+|---|---|---|
+| `runs/model_rejection` | 153 coherent tones from 190.625 to 309.375 MHz, 0.78125 MHz apart | passband gain -0.313 dB; rejection 35.307 dB at 250.78125 MHz, 35.094 dB at 249.21875 MHz, 38.215 dB at 299.21875 and 300.78125 MHz, 0.000 dB at the image 199.21875 MHz; the zeros at 250 and 300 MHz read the model's numerical floor (299 and 300 dB), since the file's units are equal |
+| `runs/model_linearity` | -40 to 0 dBFS in 1 dB steps at 200.78125 MHz | SNDR and SFDR 66.61 dB at 0 dBFS, 78.62 dB at -6 dBFS and 146.62 dB at -40 dBFS, all set by the third harmonic of ota_gain_error (the file has no noise) |
+| `runs/model_spectrum` | 1024 outputs at 200.78125 MHz, full scale | third harmonic -66.61 dBc, A/B spur -285.6 dBc, every other bin under -240 dBc |
+| `runs/model_abtest` | the tester procedure on the eight seed files and 100 drawn sets | measured spurs -89.57 to -56.06 dBc (-73.35 to -62.79 dBc on the eight files), 105 of 108 above -80 dBc; no miss, worst error 5.6e-9 dB |
+
+The tester procedure of section 3 runs on the model as the transistor bench runs it: the A/B
+bench's schedule (normal, TM = 01 at 1485 ns, TM = 10 at 2825 ns), 64 normal outputs from
+220 ns, 32 of each set alone from 60 ns after its change, GB turned back over the counted
+268 cycles. It runs for the eight files and for 100 sets drawn with a fixed seed from their
+spread (each parameter's mean and standard deviation over the eight), against the model's own
+normal-mode spur, and fails on any prediction more than 3 dB off where that spur exceeds
+-80 dBc. The model has no coupling between the sets, so the test modes see exactly the gains of
+normal operation and the prediction matches to the DFT's rounding. What the model checks is the
+procedure's arithmetic (the records, the cycle count and the turn of GB); the coupling is the
+transistor bench's (abtest).
+
+## 5. Commands
 
 Two commands do all set-up on a fresh machine with the tools below:
 
@@ -306,6 +397,11 @@ the commit and the command that made them.
 | `make layout`, `make doc/fas_core_layout.png` | the drawn core's GDS, and its picture |
 | `make flow`, `make doc/fas_seq_layout.png` | the sequencer through ORFS at 200 MHz and its DRC, as the bench flow does in CI, and the layout's picture (section 1.2) |
 | `make clkin` | fas_clkin's CLKD and CLKI edges at ss and ff, -40 and 125 C, for the sequencer's SDC |
+| `make model PARAMETERS=FILE` | the model's figures for a parameter file (default `tests/cases/model_nominal.txt`) |
+| `make model_rejection` | rejection against input frequency on the model, 190.625 to 309.375 MHz (section 4.2) |
+| `make model_linearity` | SNDR and SFDR against input amplitude on the model, -40 to 0 dBFS |
+| `make model_spectrum` | a 1024-output spectrum of the model at 200.78125 MHz, full scale |
+| `make model_abtest` | the tester procedure on the model, eight parameter files and 100 drawn sets |
 
 Tools: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, tclsh 8.6 with tcltest, make,
 Magic, netgen and KLayout (with its Python module, for the layout picture only), OpenROAD,
@@ -314,15 +410,16 @@ carry. signoff judges every row of the specification; only a run whose last line
 is signed off, and SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 `.ci/run` installs what Debian provides and checks that the rest is there.
 
-## 5. Folders
+## 6. Folders
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and fas_top |
 | rtl/ | the phase sequencer and its d_cosim wrapper |
+| model/ | the real-number model of the sampler and its testbench |
 | tb/ | the sequencer's self-checking bench, reset test and runner |
 | benches/ | ngspice decks of the rows and their post scripts, the shared whole-circuit fixture and next stage, and the configurations of the runs outside CI (`long.toml`, `crossings.toml`, `crossings_core.toml`) |
-| tcl/ | the measurement library fas_measure (coherent DFT, SNDR, SFDR, gain, held values, start-up, settling, A/B prediction, phase margin, noise, run cost) and fas_taps (the core bench's unit gains and rejection) |
+| tcl/ | the measurement library fas_measure (coherent DFT, SNDR, SFDR, gain, held values, start-up, settling, A/B prediction, phase margin, noise, run cost), fas_taps (the core bench's unit gains and rejection) and fas_model (runs and records of the model) |
 | layout/ | the core's Magic script and its picture's KLayout script |
 | flow/ | the sequencer's ORFS settings, SDC, track and routing scripts, its per-corner slack report and picture scripts, and the fas_clkin deck for the SDC's clock edges |
 | tests/ | tcltests of the libraries (tests/tcl), own tests of the unit driver (tests/udrv) and of the switches (tests/ron), planted faults (tests/faults), test inputs (tests/cases) |

@@ -297,3 +297,14 @@ or GatPoly fill. Fix: the flow script runs the fuller deck sg13g2_maximal.lydrc 
 density rules (densityRules=false), as signoff's drc of a block does unless density is asked
 for, and it finds nothing. Density is left to the chip's own fill and DRC, at a top level that
 is not drawn yet.
+
+## 29. A model record at 73 s
+
+The first cut of the real-number model took 73 s of CPU for one 1.5 us record in Icarus, 49 us
+for every 1 ps update of the input. Every update ran an automatic task over all eight units'
+arrays, and Icarus builds a frame for each automatic call and reads indexed real arrays slowly;
+the testbench alone took 4 us a step. Fix: each unit keeps its own scalar state in a generate
+block and waits on the input only while it tracks, a full step takes the three-term recurrence
+of the exact RC response, and the input step went from 1 to 5 ps. The sampling instants and
+odd steps still take the exact formula. A 64-output record now takes about 2.3 s, and the
+model's tests hold its error floor far under the figures it serves (tests/tcl/model.test).
