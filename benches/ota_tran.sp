@@ -21,8 +21,9 @@ IREF vdda iref 10u
 
 * ---- held full-scale input: +0.2 V differential at 0.25 V ----------------
 * 25 ohm each leg, as the 50 ohm differential source
-VINP srcp 0 0.35
-VINN srcn 0 0.15
+.param vstep = 0.2
+VINP srcp 0 {0.25 + vstep/2}
+VINN srcn 0 {0.25 - vstep/2}
 RSP srcp inp 25
 RSN srcn inn 25
 

@@ -3,3 +3,4 @@
 # ==========================================================================
 package ifneeded fas_measure 1.0 [list source [file join $dir fas_measure.tcl]]
 package ifneeded fas_taps 1.0 [list source [file join $dir fas_taps.tcl]]
+package ifneeded fas_blocks 1.0 [list source [file join $dir fas_blocks.tcl]]
