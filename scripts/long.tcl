@@ -2,7 +2,8 @@
 # long.tcl : run a long whole-circuit bench and record its figures
 # ==========================================================================
 # tclsh scripts/long.tcl BENCH ?CORNERS? ?SAMPLES? runs BENCH of benches/long.toml (core_rc:
-# the core bench of benches/core_rc.toml)
+# the core bench of benches/core_rc.toml; model_blocks also keeps each run's
+# parameter file as runs/model_params_CORNER.txt or _sN.txt)
 # at the given corners and mismatch samples (default: the corners and samples
 # its rows name; 0 samples runs the nominal circuit only) and writes what
 # signoff printed, failures too, to runs/BENCH_CORNERS_sSAMPLES.txt.
@@ -11,20 +12,21 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 lassign $argv bench corners samples
-if {$bench ni {abtest frame reset ota_tran core_rc}} {
-    puts stderr "usage: tclsh scripts/long.tcl abtest|frame|reset|ota_tran|core_rc ?CORNER,CORNER? ?SAMPLES?"
+if {$bench ni {abtest frame reset ota_tran core_rc model_blocks}} {
+    puts stderr "usage: tclsh scripts/long.tcl abtest|frame|reset|ota_tran|core_rc|model_blocks ?CORNER,CORNER? ?SAMPLES?"
     exit 2
 }
 # the frame run has no row to name its corners
 if {$bench eq "frame" && $corners eq ""} {set corners ss,ff}
 if {$bench eq "reset" && $corners eq ""} {set corners tt}
+set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 8}]
 # core_rc is the core bench on the core extracted with its wire resistance
 if {$bench eq "core_rc"} {
     if {$corners eq ""} {set corners tt}
     if {$samples eq ""} {set samples 0}
-    set command [list signoff sim benches/core_rc.toml core --out build/long/$bench -j 8]
+    set command [list signoff sim benches/core_rc.toml core --out build/long/$bench -j $jobs]
 } else {
-    set command [list signoff sim benches/long.toml $bench --out build/long/$bench -j 8]
+    set command [list signoff sim benches/long.toml $bench --out build/long/$bench -j $jobs]
 }
 if {$corners ne ""} {lappend command --corner $corners}
 if {$samples ne ""} {lappend command --samples $samples}
@@ -49,4 +51,19 @@ if {$bench eq "ota_tran"} {
 puts $file $output
 close $file
 puts $output
+
+# ---- parameter files of the model's block runs ------------------------------------
+if {$bench eq "model_blocks"} {
+    foreach params [lsort [glob -nocomplain build/long/$bench/spec/$bench/*/params.txt]] {
+        set run [file tail [file dirname $params]]
+        regsub {_sample_} $run {_s} run
+        set channel [open $params r]
+        set text [read $channel]
+        close $channel
+        set copy [open runs/model_params_$run.txt w]
+        puts $copy "# Copied by scripts/long.tcl from the model_blocks run $run, commit $commit."
+        puts -nonewline $copy $text
+        close $copy
+    }
+}
 exit $status
