@@ -7,7 +7,7 @@ LAYOUT  := build/layout/fas_core.gds
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout sim test abtest frame reset core_rc model-params mismatch tolerance crossings clkin flow clean
+.PHONY: all rtl layout sim test abtest frame reset core_rc model-params model-fault mismatch tolerance crossings clkin flow clean
 
 all: rtl
 
@@ -57,6 +57,10 @@ abtest frame reset core_rc: rtl layout
 # ---- the model's parameters from block runs, eight seeds at typical by default ---------
 model-params: rtl layout
 	tclsh scripts/long.tcl model_blocks "$(or $(CORNERS),tt)" "$(or $(SAMPLES),8)"
+
+# ---- the set-B capacitor fault through the model, recorded in runs/ ---------------------
+model-fault:
+	tclsh scripts/model_fault.tcl tests/faults/setb_cap_small.patch tt
 
 # ---- the transfer with ten mismatch samples at typical, recorded in runs/ ------------------
 mismatch: rtl layout
