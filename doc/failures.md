@@ -297,3 +297,16 @@ or GatPoly fill. Fix: the flow script runs the fuller deck sg13g2_maximal.lydrc 
 density rules (densityRules=false), as signoff's drc of a block does unless density is asked
 for, and it finds nothing. Density is left to the chip's own fill and DRC, at a top level that
 is not drawn yet.
+
+## 29. Tracking time constants from two tones came out imaginary
+
+The model's first parameter set took each unit's tracking time constant from the ratio of its
+held gains at 200.78125 and 250.78125 MHz in the core bench, as a first-order RC would give
+them. At tt every unit held 0.1 to 0.6 % more at the higher tone, and the instants from the two
+tones differed by -1.1 to +2.9 ps in a pattern that repeats from set A to set B with the unit's
+place in its set. The tone keeps running through the hold and the transfer in that bench, and a
+little of it reaches the held output there, with a phase that depends on how long the unit
+holds. That share is no part of the track. Fix: benches/track.sp steps the input of one unit
+at a time with the bottom-plate switch closed, and the dip of INP - INN decays with the track's
+own time constant (28.9 ps at tt, the same within 0.1 ps from 50 % to 1 % of the dip and from
+90 % to 10 %). The weight and the instant then come from the passband tone alone.
