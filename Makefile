@@ -26,8 +26,11 @@ $(LAYOUT): layout/fas_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fas_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-doc/fas_core_layout.png: $(LAYOUT) layout/fas_core_png.py
-	klayout -zz -r layout/fas_core_png.py -rd gds=$(LAYOUT) -rd png=$@
+doc/fas_core_layout.png: $(LAYOUT) layout/fas_core_picture.tcl
+	tclsh scripts/tools.tcl xvfb-run=xvfb pnmtopng=netpbm
+	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) layout/fas_core_picture.tcl < /dev/null > build/layout/picture.log 2>&1
+	test -s build/layout/fas_core_layout.png || { tail -20 build/layout/picture.log; exit 1; }
+	cp build/layout/fas_core_layout.png $@
 
 # ---- the sequencer through ORFS at 200 MHz, and fas_clkin's edges for its SDC ---------
 flow:
@@ -65,6 +68,16 @@ tolerance: rtl layout
 # ---- each block's shortest bench at the crossing corners, recorded in runs/ --------------
 crossings: rtl layout
 	tclsh scripts/crossings.tcl
+
+# ---- datasheet curves from the tables in runs/, and the recorded transfer they plot ------
+.PHONY: curves settling
+
+curves:
+	tclsh scripts/tools.tcl gnuplot=gnuplot-nox
+	tclsh scripts/curves.tcl
+
+settling: layout
+	tclsh scripts/settling.tcl
 
 clean:
 	rm -rf build
