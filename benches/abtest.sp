@@ -2,11 +2,6 @@
 * ==========================================================================
 * abtest.sp : A/B spur, measured and predicted from the test modes
 * ==========================================================================
-* A 64-sample normal record from 200 ns after the reset release, then TM = 01
-* and 32 outputs of set A alone, then
-* TM = 10 and 32 outputs of set B alone, as the tester takes them. Each mode
-* change lands between vld pulses; the sequencer withholds vld for every set
-* whose life it crosses.
 
 .include whole_circuit.sp
 .param vdd=1.2 vddd=1.2 rst_again=10u

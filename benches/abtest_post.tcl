@@ -1,8 +1,6 @@
 # ==========================================================================
 # abtest_post.tcl : A/B spur predicted from the test modes against normal
 # ==========================================================================
-# Run by signoff after benches/abtest.sp, from the project root, with
-# SIGNOFF_DIR and SIGNOFF_VDDD set. Any refusal or missing input exits non-zero.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]

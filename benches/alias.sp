@@ -2,14 +2,13 @@
 * ==========================================================================
 * alias.sp : passband and folding-tone gains in one run
 * ==========================================================================
-* Three coherent 64-sample records follow each other from the first output
-* 200 ns after the reset release (220 ns). The tone changes 2.5 ns before the
-* first tap of each later record (187.5 ns + 1.28 us x n), where only the unit
-* that samples next is tracking, so no output mixes two tones.
 
 .include whole_circuit.sp
 .param vdd=1.2 vddd=1.2 rst_again=10u ain=0.1
 .param f1=200.78125meg f2=250.78125meg f3=300.78125meg
+* The tone changes 2.5 ns before the first tap of each later record (187.5 ns +
+* 1.28 us x n), where only the unit that samples next is tracking, so no output
+* mixes two tones
 .param change2=1467.5n change3=2747.5n
 
 * ---- input: CM 0.25 V, 0.4 Vpp differential, three tones in turn -------------------

@@ -1,8 +1,6 @@
 # ==========================================================================
 # conv_post.tcl : start-up, SNDR, SFDR and gain of the conv record
 # ==========================================================================
-# Run by signoff after benches/conv.sp, from the project root, with
-# SIGNOFF_DIR and SIGNOFF_VDDD set. Any refusal or missing input exits non-zero.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]

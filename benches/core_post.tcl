@@ -1,9 +1,6 @@
 # ==========================================================================
 # core_post.tcl : tap gains and rejection of the core bench
 # ==========================================================================
-# Run by signoff after benches/core.sp, from the project root, with SIGNOFF_DIR
-# set. Runs per unit: 0 no input, 1-2 passband tone at 0 and 90 degrees,
-# 3-4 folding tone at 0 and 90 degrees.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
@@ -29,6 +26,7 @@ dict for {key entry} $held {
 set gains [dict create]
 for {set unit 0} {$unit < 8} {incr unit} {
     set value [lmap run {0 1 2 3 4} {lindex [dict get $held $unit,$run] 1}]
+    # runs: no input, passband tone at 0 and 90 degrees, folding tone at 0 and 90
     lassign $value zero low0 low90 high0 high90
     set low [fas_taps::held_gain $zero $low0 $low90 $amplitude]
     set high [fas_taps::held_gain $zero $high0 $high90 $amplitude]

@@ -1,8 +1,6 @@
 * ==========================================================================
 * fas_seq_rtl.sp : sequencer RTL in d_cosim for the whole-circuit decks
 * ==========================================================================
-* Build the model first: tclsh tb/build_cosim.tcl. The output edges are the
-* 150 ps clock-to-output of d_cosim plus the 80 ps bridge edges.
 
 .subckt fas_seq CLKD RST_N TM0 TM1 TRK0 TRK1 TRK2 TRK3 TRK4 TRK5 TRK6 TRK7
 + SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 XFA XFB RCFW VLD
@@ -13,6 +11,7 @@ AIN [TM1 TM0 RST_N CLKD] [DTM1 DTM0 DRSTN DCLK] seq_in
 .model seq_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
 
 * ---- RTL ---------------------------------------------------------------------
+* d_cosim's delay is the flip-flops' clock-to-output, which XSPICE can roll back
 ASEQ [DTM1 DTM0 DRSTN DCLK] [DC7 DC6 DC5 DC4 DC3 DC2 DC1 DC0 DPRESET DVLD DRCF DXFB DXFA
 + DS7 DS6 DS5 DS4 DS3 DS2 DS1 DS0 DT7 DT6 DT5 DT4 DT3 DT2 DT1 DT0] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fas_seq_cosim.vvp"] delay=150p

@@ -1,8 +1,6 @@
 # ==========================================================================
 # ota_ac_post.tcl : phase margins of the OTA's and the bias block's loops
 # ==========================================================================
-# Run by signoff after benches/ota_ac.sp, from the project root, with
-# SIGNOFF_DIR set. Any refusal or missing input exits non-zero.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]

@@ -1,8 +1,6 @@
 # ==========================================================================
 # ota_tran_post.tcl : settling time of the full-scale transfer
 # ==========================================================================
-# Run by signoff after benches/ota_tran.sp, from the project root, with
-# SIGNOFF_DIR and SIGNOFF_VDDD set. Any refusal or missing input exits non-zero.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]

@@ -1,15 +1,12 @@
 * ==========================================================================
 * rig.sp : supplies, clock, reset, source legs and load of the sampler
 * ==========================================================================
-* Every run starts from power-up with all nodes at 0 V (tran ... uic): an
-* operating point takes minutes of gmin stepping through the latches and
-* leaves no defined state. RST_N is low until 20 ns, so the frame origin (the
-* first possible sampling edge of unit 0) is at 30 ns and the outputs are
-* taken 80 ns + 20 ns x n after the start.
 
 .include next_stage.sp
 
 * ---- supplies and reference: power-up in 5 ns ----------------------------------
+* The decks start from 0 V (tran ... uic): an operating point takes minutes of
+* gmin stepping through the latches and leaves no defined state.
 VDDA VDDA 0 pwl(0 0 5n {vdd})
 VDDD VDDD 0 pwl(0 0 5n {vddd})
 IREF VDDA IREF 10u
@@ -19,6 +16,7 @@ VCK SCLK 0 pulse(0 {vddd} 0 50p 50p 2.45n 5n)
 RCK SCLK CLK 50
 
 * ---- reset released at 20 ns ------------------------------------------------------
+* so the frame origin is at 30 ns and outputs are taken at 80 ns + 20 ns x n
 * asserted again for 30 ns at rst_again, which a deck sets past its end unless
 * it tests a restart
 VRST RST_N 0 pwl(0 0 20n 0 20.05n {vddd} {rst_again} {vddd} {rst_again + 50p} 0

@@ -1,7 +1,6 @@
 * ==========================================================================
 * whole_circuit.sp : the sampler with its sequencer RTL, in its rig
 * ==========================================================================
-* Shared by the whole-circuit decks, which add the input and the test mode.
 
 .include ../cells/fas_core.sp
 .include ../cells/fas_udrv.sp

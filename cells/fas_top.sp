@@ -1,12 +1,11 @@
 * ==========================================================================
 * fas_top.sp : sampler top level with estimated wire loads
 * ==========================================================================
-* The phase sequencer is the subcircuit fas_seq: the decks define it, as the
-* RTL in d_cosim or as the kit's standard cells.
 
 .subckt fas_top VDDA VDDD VSS INP INN CLK RST_N TM0 TM1 IREF OUTP OUTN VLD
 
 * ---- clocks and sequencer ---------------------------------------------------
+* fas_seq is defined by the deck: the RTL in d_cosim or the kit's standard cells
 XCLK CLK CLKI CLKD VDDD VSS fas_clkin
 XSEQ CLKD RST_N TM0 TM1 TRK0 TRK1 TRK2 TRK3 TRK4 TRK5 TRK6 TRK7
 + SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 XFA XFB RCFW VLD

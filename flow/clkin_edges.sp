@@ -1,9 +1,6 @@
 * ==========================================================================
 * clkin_edges.sp : CLKD and CLKI edges of fas_clkin for the SDC
 * ==========================================================================
-* Times from the source's 50 % crossing: CLKD at the sequencer's clock pin at
-* 50 % (Liberty's thresholds), CLKI at a driver at 10 % of VDDD, where the
-* latch's CLKI device is off. scripts/clkin.tcl sets the corner.
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -58,6 +55,8 @@ XU7 CLKI7 0 0 VDDD BP7 IN7 HOLD7 VDDD 0 fas_udrv
 .control
 run
 * third edges of each kind, settled after start-up: rise at 10 ns, fall at 12.5 ns
+* from the source's 50 % crossing: CLKD at 50 % (Liberty's thresholds), CLKI at
+* 10 % of VDDD, where the latch's CLKI device is off
 let half = vddd / 2
 let low = 0.1 * vddd
 let upper = 0.8 * vddd

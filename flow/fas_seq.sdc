@@ -1,15 +1,13 @@
 # ==============================================================================
 # fas_seq.sdc : sequencer timing against CLKI at the unit drivers, 200 MHz
 # ==============================================================================
-# The clock is CLKD at this block's pin, which fas_clkin takes from the CLKI
-# net through two inverters. The CLKI edges at the unit drivers are given
-# against CLKD's fall, each corner's CLKI against its own CLKD, as the worst
-# of runs/clkin_ss_ff.txt (make clkin). CLKI counts at 10 % of VDDD, where
-# the latch's CLKI device is off.
 
 set clk_period 5.0
 
 # ---- fas_clkin edges, ns ---------------------------------------------------------------
+# Worst of runs/clkin_ss_ff.txt (make clkin), each corner's CLKI at the drivers
+# against its own CLKD's fall. CLKI counts at 10 % of VDDD, where the latch's
+# CLKI device is off.
 # CLKI low at the drivers before CLKD falls: least
 set clki_low_lead  0.0348
 # CLKI rising again before half a period after CLKD's fall: most
@@ -18,6 +16,7 @@ set clki_rise_lead 0.1513
 set clkd_slew      {0.0154 0.0354}
 
 # ---- clock ---------------------------------------------------------------------------------
+# CLKD at the pin, which fas_clkin takes from the CLKI net through two inverters
 create_clock -name clk -period $clk_period -waveform [list 0 [expr {$clk_period / 2}]] \
     [get_ports clk]
 set_input_transition -min [lindex $clkd_slew 0] [get_ports clk]

@@ -1,7 +1,6 @@
 # ==============================================================================
 # picture.tcl : a small picture of the routed sequencer
 # ==============================================================================
-# Run by make doc/fas_seq_layout.png, with ODB and PNG in the environment.
 
 read_db $::env(ODB)
 gui::show {

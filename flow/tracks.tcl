@@ -1,9 +1,9 @@
 # ==============================================================================
 # tracks.tcl : routing tracks on the standard cells' grid
 # ==============================================================================
+
 # The platform's tracks miss the cells' grid, so Metal1 to Metal5 take the
 # 0.48 um site across and a ninth of the 3.78 um row up.
-
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

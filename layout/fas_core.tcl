@@ -1,7 +1,6 @@
 # ==========================================================================
 # fas_core.tcl : sampler core layout from the kit's device generators
 # ==========================================================================
-# make layout runs it in Magic with the kit's magicrc, from the project root.
 
 # ---- floor plan ------------------------------------------------------------------
 # One capacitor row a side, P above the axis y = 0 and N mirrored below it, each

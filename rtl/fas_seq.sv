@@ -1,26 +1,6 @@
 // ==========================================================================
 // fas_seq.sv : phase sequencer of the sampler
 // ==========================================================================
-// One frame is eight CLK periods. Every flop takes its value on the falling
-// CLK edge; falling edge f = 0..7 of the frame lies half a period after the
-// rising edge at which unit f samples. position holds the number of the next
-// falling edge, so the outputs taken on edge f hold over interval f.
-//
-//   unit k, k = 0..3 set A, 4..7 set B, samples at the rising edge k*T
-//   trk[k]  intervals k-2 and k-1 (mod 8)
-//   smp[k]  interval k-1 (mod 8)
-//   rcf     intervals 2 and 6, and the transfer window of an idle set
-//   xfa     intervals 3, 4, 5     xfb  intervals 7, 0, 1
-//   vld     interval 5 for set A, interval 1 for set B
-//   clr_n[k] low from the transfer window of an idle set to the second
-//           interval of unit k's next track
-//   preset  from reset until interval 2 of the second frame ends
-//
-// Each set carries the accepted test mode as a tag and an armed bit, both
-// taken when its first unit starts tracking (A at edge 6, B at edge 2). A
-// life ends with the set's transfer window. Any change of the accepted mode
-// during the life clears armed; the window obeys the tag, and vld rises only
-// for an armed set whose tag reports (every mode but the one that idles it).
 `timescale 1ns/1ps
 
 module fas_seq (
@@ -67,6 +47,8 @@ module fas_seq (
   assign mode_next = (mode_sync == mode_last) ? mode_sync : mode;
 
   // frame position and set state
+  // position holds the number of the next falling edge, so the outputs taken
+  // on edge f hold over interval f
   logic [2:0] position;
   logic [1:0] tag_a, tag_b;
   logic       armed_a, armed_b;
@@ -111,7 +93,8 @@ module fas_seq (
       position <= position + 3'd1;
       mode     <= mode_next;
 
-      // set lives
+      // set lives: a change of the accepted mode during a life clears armed,
+      // which withholds that set's vld
       if (start_a) begin
         tag_a   <= mode_next;
         armed_a <= 1'b1;

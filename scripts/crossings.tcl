@@ -1,15 +1,14 @@
 # ==========================================================================
 # crossings.tcl : each block's shortest bench at the crossings
 # ==========================================================================
-# Besides the three crossing corners, the core bench runs at ss and ff with
-# three mismatch samples each: signoff runs the locked core_rejection row,
-# which names no corners, at tt alone.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 set corners {ff_low ss_bcs ff_wcs}
 set listed [join $corners ,]
+# core_rejection names no corners, so signoff runs it at tt alone; the core
+# bench runs here at ss and ff with three mismatch samples each too
 set commands [list \
     [list signoff sim benches/crossings.toml ota_tran --corner $listed --out build/crossings/ota_tran] \
     [list signoff sim benches/crossings.toml ota_ac --corner $listed --out build/crossings/ota_ac] \

@@ -1,11 +1,6 @@
 # ==========================================================================
 # long.tcl : run a long whole-circuit bench and record its figures
 # ==========================================================================
-# tclsh scripts/long.tcl BENCH ?CORNERS? ?SAMPLES? runs BENCH of benches/long.toml (core_rc:
-# the core bench of benches/core_rc.toml)
-# at the given corners and mismatch samples (default: the corners and samples
-# its rows name; 0 samples runs the nominal circuit only) and writes what
-# signoff printed, failures too, to runs/BENCH_CORNERS_sSAMPLES.txt.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

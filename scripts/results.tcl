@@ -1,9 +1,6 @@
 # ==========================================================================
 # results.tcl : README results table from the last sign-off run
 # ==========================================================================
-# Reads signoff's build/signoff/sampler/spec/table.md, whose rows follow the
-# locked limits file, and prints it as a Markdown table under the rows' names;
-# a row not measured or missed is marked pending.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

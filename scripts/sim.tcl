@@ -1,8 +1,6 @@
 # ==========================================================================
 # sim.tcl : whole-circuit conversion at typical, figures printed
 # ==========================================================================
-# Runs the conv bench (the whole circuit from power-up, the sequencer RTL in
-# d_cosim) at the typical corner through signoff and prints its figures.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

@@ -1,11 +1,6 @@
 # ==========================================================================
 # test.tcl : every test of the project, then the sign-off run
 # ==========================================================================
-# The measurement library's tcltests, the own tests of the unit driver and
-# the switches, and `signoff run` on each configuration in signoff/; then the
-# list of open items. An own test that fails is a listed miss when
-# signoff/pending holds the row own:CASE with its reason; any other failure,
-# and a listed row whose case passes, fails the suite.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -43,6 +38,8 @@ lassign [run tclsh tests/tcl/all.tcl] status output
 verdict measurements [expr {$status == 0}] ""
 
 # ---- own tests, against the listed misses -------------------------------------------
+# A failing case is a listed miss when signoff/pending holds own:CASE. Any other
+# failure, and a listed case that passes, fails the suite.
 set listed {}
 foreach line [split [read [set file [open signoff/pending]]][close $file] \n] {
     if {[regexp {^own:(\S+)\s+(.*)$} $line -> case reason]} {dict set listed $case $reason}

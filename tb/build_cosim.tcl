@@ -1,8 +1,6 @@
 # ==========================================================================
 # build_cosim.tcl : compile the d_cosim sequencer with Icarus
 # ==========================================================================
-# Run from the project root: tclsh tb/build_cosim.tcl
-# Writes build/rtl/fas_seq_cosim.vvp; exits non-zero on any failure.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

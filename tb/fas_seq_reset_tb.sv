@@ -1,12 +1,6 @@
 // ==========================================================================
 // fas_seq_reset_tb.sv : unknown outputs around reset of the sequencer
 // ==========================================================================
-// Every flop powers up unknown. rst_n is unknown for 1 ns, then low for
-// eight periods with tm unknown for the first four and 01 after, then
-// released. 1 ns after every falling edge from the first with rst_n low
-// until 100 periods after the release, every output bit that is x or z is
-// counted.
-// Prints one line: seq.unknowns = N.
 `timescale 1ns/1ps
 
 module fas_seq_reset_tb;

@@ -1,18 +1,6 @@
 // ==========================================================================
 // fas_seq_tb.sv : self-checking bench of the phase sequencer
 // ==========================================================================
-// A reference model of the phase table, written from the absolute history
-// of the pins: every falling edge gets a number e, the model keeps the pins
-// sampled there, whether the sequencer runs, its frame position and the
-// accepted test mode, and derives each output from that history alone.
-// Every output is compared 1 ns after every falling edge, and preset also
-// 0.1 ns after every fall of rst_n. Each vld is also checked against the
-// sequencer's own trk record: every unit of the set tracked for two whole
-// intervals in the set's life, under one mode and with no reset. Each
-// idle window clears its set's units (clr_n low), each unit until the second
-// interval of its next track, and nothing else does.
-// Mismatches are written out first; the last line is the figure
-// seq.failures = N.
 `timescale 1ns/1ps
 
 module fas_seq_tb;

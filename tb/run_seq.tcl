@@ -1,13 +1,6 @@
 # ==========================================================================
 # run_seq.tcl : run the sequencer benches and print their figures
 # ==========================================================================
-# Run from the project root: tclsh tb/run_seq.tcl
-# Compiles and runs tb/fas_seq_tb.sv and tb/fas_seq_reset_tb.sv into
-# build/tb/ and prints their figures seq.failures and seq.unknowns as
-# 'failures = N' and 'unknowns = N': signoff names a command bench's figures
-# BENCH.NAME, so the bench seq reads them as seq.failures and seq.unknowns.
-# A missing tool, a failed compilation, a crashed or timed-out simulation or
-# a missing figure line prints an error and exits 1.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -66,5 +59,7 @@ foreach {bench figure} $benches {
     if {[llength $found] != 2} {
         fail "$bench printed [expr {[llength $found] / 2}] '$figure' lines, see $log"
     }
+    # signoff names a command bench's figures BENCH.NAME, so the bench seq
+    # reads 'failures = N' as seq.failures
     puts "[lindex [split $figure .] end] = [lindex $found 1]"
 }

@@ -1,11 +1,6 @@
 # ==========================================================================
 # fas_measure.tcl : measurements of the sampler's bench records
 # ==========================================================================
-# Times are in seconds, as ngspice writes them. Every procedure raises a
-# Tcl error when its input is missing, garbled or outside its record; a
-# record that the design review's checks refuse raises an error whose
-# message starts with 'record refused:'. A post script loads it with
-#   lappend auto_path tcl; package require fas_measure
 
 package require Tcl 8.6
 package provide fas_measure 1.0

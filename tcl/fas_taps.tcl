@@ -1,9 +1,6 @@
 # ==========================================================================
 # fas_taps.tcl : complex tap gains of the sampler core
 # ==========================================================================
-# A tap gain is {re im}: a unit sampling A cos(2 pi f t + phase) at t_k holds
-# Re(G A e^(j phase)), so G = g e^(j 2 pi f t_k) for a gain g. Every procedure
-# raises a Tcl error on missing, garbled or inconsistent input.
 
 package require Tcl 8.6
 package require fas_measure
@@ -58,6 +55,8 @@ proc fas_taps::read_held {path {units 8} {runs 5}} {
 }
 
 # ---- gains ------------------------------------------------------------------
+# A tap gain is {re im}: a unit sampling A cos(2 pi f t + phase) at t_k holds
+# Re(G A e^(j phase)), so G = g e^(j 2 pi f t_k) for a gain g.
 
 # Tap gain from the outputs held at cosine phases 0 and 90 degrees, less the
 # output held with no input (the transfer's own offset).

@@ -1,18 +1,6 @@
 * ==========================================================================
 * cosim_smoke.sp : the sequencer RTL running in d_cosim
 * ==========================================================================
-* Run from the project root after tclsh tb/build_cosim.tcl:
-*   ngspice -b tests/cosim_smoke.sp
-* rst_n rises at 20 ns, so the synchronised release makes the falling edge
-* at 32.5 ns frame edge 0 (frame origin 30 ns). trk[0] then rises at edge 6
-* (62.5 ns), the first vld is set B's at 77.5 ns, set A's at 97.5 ns, and
-* preset falls at 87.5 ns; each output lags its edge by d_cosim's 150 ps.
-* Both sets start idle, so their units are cleared: unit 4 from edge 0 to edge 3
-* (32.5 to 47.5 ns), unit 7 to edge 6 (62.5 ns), unit 0 from edge 3 to edge 7
-* (47.5 to 67.5 ns). Each clear rises first at power-up, as every output does,
-* when d_cosim starts.
-* A .vvp file that can't be opened is only a warning in ngspice (the outputs
-* stay low), so every figure below must land on its edge for cosim_ok = 1.
 
 .param vddd = 1.2
 
@@ -52,6 +40,11 @@ meas tran clr4_fall1 when v(clrn4)=0.6 fall=1
 meas tran clr4_rise1 when v(clrn4)=0.6 rise=2
 meas tran clr7_rise1 when v(clrn7)=0.6 rise=2
 meas tran clr_reset find v(clrn0) at=10n
+* A .vvp file that can't be opened is only a warning in ngspice (the outputs
+* stay low), so every figure must land on its frame edge plus d_cosim's 150 ps
+* and half of the bridge's 100 ps ramp.
+* Both sets start idle, and each clear rises first at power-up, when d_cosim
+* starts.
 let ok = 1
 if abs(trk0_rise - 62.7e-9) > 0.1e-9
   let ok = 0

@@ -1,11 +1,6 @@
 # ==========================================================================
 # run_own.tcl : own tests of the unit driver and switch on-resistance
 # ==========================================================================
-# Usage, from the project root: tclsh tests/run_own.tcl. Runs
-# tests/udrv/run_udrv.tcl (review F1) and tests/ron/run_ron.tcl (F2) side
-# by side, each one ngspice at a time, and prints their lines as they come,
-# then 'N passed, N failed'. Exits 1 on any failure, on a line it can not
-# parse, or when a runner stops early or miscounts.
 
 set tests [file dirname [file normalize [info script]]]
 set runners [list udrv [file join $tests udrv run_udrv.tcl] ron [file join $tests ron run_ron.tcl]]

@@ -1,15 +1,13 @@
 * ==========================================================================
 * ron_bsw.sp : on-resistance of a bootstrapped switch, 2 ns after EN
 * ==========================================================================
-* switch.sp, written by run_ron.tcl, holds subcircuit ron_switch
-* (A B EN VDDD): the fas_bsw instance with its sizes as in its cell. A sits
-* at the node voltage, B vtest above it; EN rises 0 to VDDD at 1 ns in
-* 50 ps, and ron = vtest / current 2 ns after EN's 50 % point.
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../../cells/fas_bsw.sp
+* ron_switch (A B EN VDDD): the fas_bsw instance with its cell's sizes, written
+* by run_ron.tcl
 .include switch.sp
 
 .param vddd=1.2 vnode=0.45 vtest=10m

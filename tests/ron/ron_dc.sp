@@ -1,16 +1,15 @@
 * ==========================================================================
 * ron_dc.sp : DC on-resistance of one switch device
 * ==========================================================================
-* switch.sp, written by run_ron.tcl, holds subcircuit ron_switch (A B G):
-* the device with its sizes as in its cell. A sits at the node voltage,
-* B vtest above it, the gate at VDDD; ron = vtest / current. vtest is
-* 10 uA times the budget, so the current at the budget is 10 uA.
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+* ron_switch (A B G): the device with its cell's sizes, written by run_ron.tcl
 .include switch.sp
 
+* run_ron.tcl sets vtest to 10 uA times the budget, so the current at the
+* budget is 10 uA
 .param vddd=1.2 vnode=0.15 vtest=1m
 .csparam vtest={vtest}
 .temp 27

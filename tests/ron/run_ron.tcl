@@ -1,10 +1,6 @@
 # ==========================================================================
 # run_ron.tcl : on-resistance of every switch type against its budget
 # ==========================================================================
-# Usage: tclsh tests/ron/run_ron.tcl. Review F2: at ss, 1.08 V, -40 C and
-# 125 C, each switch's on-resistance at the node voltages it sees, with
-# its sizes read from the cells at run time; one ngspice at a time. Prints
-# one line a case, then 'N passed, N failed'; exits 1 on any failure.
 
 fconfigure stdout -buffering line
 set here [file dirname [file normalize [info script]]]

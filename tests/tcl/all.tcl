@@ -1,8 +1,6 @@
 # ==========================================================================
 # all.tcl : runs every measurement-library test file
 # ==========================================================================
-# Usage: tclsh tests/tcl/all.tcl. Exits non-zero when a test fails, is
-# skipped, or a test file stops with an error; prints 'N passed, N failed'.
 
 package require tcltest 2.5
 namespace import ::tcltest::*

@@ -1,12 +1,6 @@
 * ==========================================================================
 * clear_bench.sp : unit driver clearing its unit in test mode
 * ==========================================================================
-* One unit over three 40 ns frames, sampling at the rising CLK edges at 10,
-* 50 and 90 ns, with the sequencer's edges on time. CLRN is low from the
-* falling CLK edge after the second sample (52.5 ns, unit 7's earliest) to
-* the second interval of the next track (87.5 ns). clki_fall_delay comes from
-* clkin_delay.sp at the same corner. The runner sets the corner; writes
-* clear.txt.
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -15,6 +9,7 @@
 .include ../../cells/fas_udrv.sp
 
 .param vddd=1.2
+* clki_fall_delay from clkin_delay.sp at the corner
 .param clki_fall_delay=153p d=0 trk_lag=0 smp_lag=0.1n
 .temp 27
 * at reltol=1e-3 the edges at ss move by ~7 ps, as much as some margins

@@ -1,9 +1,6 @@
 * ==========================================================================
 * clkin_delay.sp : CLK to CLKI falling-edge delay of fas_clkin
 * ==========================================================================
-* The unit-driver bench places TRK and SMP edges a set time after CLKI
-* falls; this deck measures where CLKI falls at the corner. Hand run at tt:
-* ngspice -b clkin_delay.sp beside a copy of the kit's .spiceinit.
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ

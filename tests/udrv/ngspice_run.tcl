@@ -1,9 +1,6 @@
 # ==========================================================================
 # ngspice_run.tcl : corner decks and batch ngspice runs for own tests
 # ==========================================================================
-# Shared by run_udrv.tcl and tests/ron/run_ron.tcl. Every procedure raises
-# a Tcl error when a tool, file, figure or substitution is missing, so a
-# case that can not run fails.
 
 package require Tcl 8.6
 

@@ -1,11 +1,6 @@
 # ==========================================================================
 # run_udrv.tcl : unit driver with late TRK and SMP edges
 # ==========================================================================
-# Usage: tclsh tests/udrv/run_udrv.tcl. Review F1: TRK's and SMP's edges
-# late by d = 0 to 1 ns after CLKI falls, each order, at tt (1.2 V, 27 C)
-# and ss (1.08 V, -40 C), one ngspice at a time; and at each corner an idle
-# set's clear (clear_bench.sp). Prints one line a case,
-# then 'N passed, N failed'; exits 1 on any failure.
 
 fconfigure stdout -buffering line
 set here [file dirname [file normalize [info script]]]

@@ -1,12 +1,6 @@
 * ==========================================================================
 * udrv_bench.sp : unit driver with late TRK and SMP edges
 * ==========================================================================
-* One unit over three 40 ns frames, sampling at the rising CLK edges at 10,
-* 50 and 90 ns. TRK is high from the falling edge 7.5 ns before the sampling
-* edge to the one 2.5 ns after it, SMP from 2.5 ns before to 2.5 ns after;
-* both follow CLKI's falling edge by d, the later of the two by 0.1 ns more
-* (trk_lag or smp_lag). clki_fall_delay comes from clkin_delay.sp at the
-* same corner. The runner sets the corner, d and the lags; writes udrv.txt.
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -15,6 +9,8 @@
 .include ../../cells/fas_udrv.sp
 
 .param vddd=1.2
+* clki_fall_delay from clkin_delay.sp at the corner; TRK and SMP follow CLKI's
+* fall by d, the later of the two by 0.1 ns more
 .param clki_fall_delay=153p d=0 trk_lag=0 smp_lag=0.1n
 .temp 27
 * at reltol=1e-3 the edges at ss move by ~7 ps, as much as some margins

@@ -1,12 +1,6 @@
 # ==========================================================================
 # udrv_check.tcl : checks of one unit-driver record
 # ==========================================================================
-# Reads the record udrv_bench.sp writes and judges it against review F1:
-# BP falls once a frame, 0-250 ps after the rising CLKI edge inside SMP,
-# stays below 10 % of VDDD until TRK rises again, IN falls 0.15-0.5 ns after
-# BP, and BP rises 0.3-0.8 ns after TRK. Times are in seconds. Figures:
-# each frame's delays in ps, and BP's peak from 0.5 ns after its fall until
-# TRK rises again in mV.
 
 package require Tcl 8.6
 package require fas_measure

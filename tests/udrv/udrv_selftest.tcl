@@ -1,8 +1,6 @@
 # ==========================================================================
 # udrv_selftest.tcl : known answers of the unit-driver checks
 # ==========================================================================
-# Synthetic records with edges at set times, clean and with one fault each;
-# udrv_selftest::run returns name, figures and reasons of each test.
 
 namespace eval udrv_selftest {
     variable vddd 1.2

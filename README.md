@@ -55,7 +55,7 @@ switches drained the samples (design failure 18).
 ![fas_core layout](doc/fas_core_layout.png)
 
 `make layout` runs `layout/fas_core.tcl` in Magic and writes `build/layout/fas_core.gds`; the
-picture (`make doc/fas_core_layout.png`, KLayout's batch mode) is drawn from it. The 24
+picture (`make doc/fas_core_layout.png`) is plotted from it by Magic. The 24
 capacitors of each side (8 Cu and 4 Cf units) stand in one common-centroid array with the sets A
 and B interleaved and Cf in the centre, P and N mirrored, inside a ring of dummy capacitors tied
 to VSS; each unit's switches sit beside its capacitors in one orientation, with equal wires to
@@ -292,8 +292,12 @@ make sim     # the whole circuit from power-up at typical, the sequencer RTL in 
 make test    # tcltests, own tests, then `signoff run` on each configuration in signoff/, then signoff/pending
 ```
 
-Other commands follow. The long runs outside CI, and `make clkin`, are recorded in `runs/` with
-the commit and the command that made them.
+Other commands follow. The long runs outside CI, `make clkin` and `make settling` are recorded in
+`runs/` with the commit and the command that made them. `make abtest`, `make frame`, `make
+reset`, `make core_rc` and `make mismatch` run `tclsh scripts/long.tcl BENCH ?CORNERS? ?SAMPLES?`,
+which runs a bench of `benches/long.toml` (core_rc: the core bench of `benches/core_rc.toml`) at
+the given corners and mismatch samples, by default those its rows name, and writes what signoff
+printed, failures too, to `runs/BENCH_CORNERS_sSAMPLES.txt`. SAMPLES=0 runs the nominal circuit.
 
 | command | what it runs |
 |---|---|
@@ -303,16 +307,78 @@ the commit and the command that made them.
 | `make mismatch` | ota_tran with ten mismatch samples at tt |
 | `make crossings` | each block's shortest bench at ff 125 C 1.08 V, ss with bcs passives and ff with wcs passives |
 | `make tolerance BENCH=conv CORNER=tt` | a whole-circuit bench at its own tolerances beside a reltol 1e-4 run |
-| `make layout`, `make doc/fas_core_layout.png` | the drawn core's GDS, and its picture |
+| `make layout`, `make doc/fas_core_layout.png` | the drawn core's GDS, and its picture, plotted by Magic (`layout/fas_core_picture.tcl`) on a virtual X display and converted by netpbm |
+| `make settling` | ota_tran once at tt, 27 C, with the OTA, CMFB and bias from their schematics and the core extracted, recorded as the differential output every 0.1 ns from the transfer edge to 14 ns after it (`runs/settling_tt.txt`) |
+| `make curves` | the datasheet's curves (`doc/curve_NAME.png`) from the tables in `runs/`, with gnuplot (section 4.1) |
 | `make flow`, `make doc/fas_seq_layout.png` | the sequencer through ORFS at 200 MHz and its DRC, as the bench flow does in CI, and the layout's picture (section 1.2) |
 | `make clkin` | fas_clkin's CLKD and CLKI edges at ss and ff, -40 and 125 C, for the sequencer's SDC |
 
 Tools: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, tclsh 8.6 with tcltest, make,
-Magic, netgen and KLayout (with its Python module, for the layout picture only), OpenROAD,
+Magic, netgen and KLayout (the flow's DRC deck), OpenROAD,
 Yosys and ORFS under `$FLOW_HOME` (the sequencer's flow), the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not
 carry. signoff judges every row of the specification; only a run whose last line is SIGNOFF PASS
 is signed off, and SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
-`.ci/run` installs what Debian provides and checks that the rest is there.
+`.ci/run` installs what Debian provides and checks that the rest is there. CI draws no curve
+and no picture, so it does not install their tools: gnuplot (Debian gnuplot-nox) for `make
+curves`, xvfb and netpbm for `make doc/fas_core_layout.png`. Run as root, those targets install
+them with apt-get; otherwise they stop and name the packages. On a fresh machine:
+
+```
+apt-get install gnuplot-nox xvfb netpbm
+```
+
+### 4.1 Datasheet curves
+
+`tclsh scripts/curves.tcl ?-out FOLDER? ?-table NAME=PATH? ?-record NAME=PATH? ?NAME ...?`
+draws the named curves, by default all, into `doc/`. The table and columns of each curve are named
+at the top of the script. A table is whitespace-separated, with one '#' line naming its columns
+and other '#' lines naming the command, commit and date of the run that made it. When the table
+carries only its column line, the run is read from the record named beside it. A missing table,
+a line that is not all finite numbers, a row of another length than the column line, a first
+column that does not rise, fewer than two rows, or no commit or date fails that curve with a
+message, and the script exits 1 after drawing the others. A table that says it holds test
+inputs is never drawn into `doc/`; the test tables in `tests/cases/curves_*.txt` are drawn with
+`-out build/curves_test -table NAME=PATH`. The curves and their tables are given in the
+following table.
+
+| curve | table, record | columns | state |
+|---|---|---|---|
+| settling | `runs/settling_tt.txt` (`make settling`) | time_ns, vod_mv | drawn, `doc/curve_settling.png` |
+| spectrum | `runs/model_spectrum.dat`, `runs/model_spectrum.txt` | frequency_mhz, level_dbc | waits for the model's recorded sweep |
+| rejection | `runs/model_rejection.dat`, `runs/model_rejection.txt` | frequency_mhz, rejection_db | waits for the model's recorded sweep |
+| linearity | `runs/model_linearity.dat`, `runs/model_linearity.txt` | amplitude_dbfs, sfdr_db, sndr_db | waits for the model's recorded sweep |
+
+### 4.2 Tests and benches
+
+`make test` runs `scripts/test.tcl`: the tcltests of the measurement libraries (`tclsh
+tests/tcl/all.tcl`), the own tests (`tclsh tests/run_own.tcl`), `signoff run` on each
+configuration in `signoff/`, and then prints `signoff/pending`. In that file a NAME:CHECK:ITEM
+row is signoff's open item, a bare word is a part not built yet, and own:CASE is an own test's
+listed miss. An own test that fails is a listed miss when its row is there; any other failure,
+and a listed case that passes, fails the suite. The tcltests fail on a failed or skipped test or
+a test file that stops. The own tests run the unit-driver and switch runners side by side, each
+one ngspice at a time, and a runner that stops early, miscounts or prints a line that can not be
+parsed fails. Every runner prints one line a case and then 'N passed, N failed'.
+
+signoff runs each bench's post script (`benches/NAME_post.tcl`) after its deck, from the project
+root, with SIGNOFF_DIR (and SIGNOFF_VDDD) set, and a refused or missing input exits non-zero.
+The post scripts measure with the packages in `tcl/` (`lappend auto_path tcl; package require
+fas_measure`), whose times are in seconds as ngspice writes them. Every procedure raises a Tcl
+error on an input that is missing, garbled or outside its record, and a record that the design
+review's checks refuse raises one that starts with 'record refused:'. The benches and tests are
+described in the following table.
+
+| bench or test | command | what it runs and checks |
+|---|---|---|
+| conv | bench of `signoff/sampler.toml` | the whole circuit from power-up at 200.78125 MHz and 0 dBFS: start-up, then SNDR, SFDR and gain of 64 outputs from the first settled one |
+| alias | bench | the whole circuit with three coherent 64-output records at 200.78125, 250.78125 and 300.78125 MHz in one run, from the first output 200 ns after the release |
+| abtest | bench of `benches/long.toml` | the whole circuit: 64 outputs in normal mode from 200 ns after the release, then 32 of set A alone and 32 of set B alone, each mode change between VLD pulses, and the tester's prediction |
+| ota_tran, ota_ac, noise | benches | set A's full-scale transfer from the reset state, the loop gains of the transfer configuration, and its .noise with kT/C |
+| core | bench of `signoff/fas_core.toml` | each unit alone, with the passband and folding tones at 0 and 90 degrees and with no input |
+| seq | `tclsh tb/run_seq.tcl` (bench seq) | `tb/fas_seq_tb.sv`: a reference model built from the history of the pins (each falling edge numbered, the pins sampled there, whether the sequencer runs, its frame position and the accepted mode) predicts every output, compared 1 ns after every falling edge and PRESET also 0.1 ns after every fall of RST_N; each VLD is checked against the sequencer's own TRK record (every unit of the set tracked two whole intervals of the set's life under one mode, with no reset), and each idle window must clear exactly its set's units until the second interval of their next track; prints the mismatches, then failures = N. `tb/fas_seq_reset_tb.sv`: every flip-flop powers up unknown, RST_N is unknown for 1 ns and low for eight periods with TM unknown for four of them, and every output bit that is x or z 1 ns after a falling edge, until 100 periods after the release, counts; prints unknowns = N, and a run with no VLD gives no figure |
+| unit driver | `tclsh tests/udrv/run_udrv.tcl` | design review F1: TRK and SMP late by 0 to 1 ns after CLKI falls, each order, at tt (1.2 V, 27 C) and ss (1.08 V, -40 C); BP must fall once a frame 0 to 250 ps after the rising CLKI edge inside SMP, stay below 10 % of VDDD until TRK rises again, IN must fall 0.15 to 0.5 ns after BP and BP rise 0.3 to 0.8 ns after TRK; and an idle set's clear at each corner. CLKI's fall at the corner comes from `tests/udrv/clkin_delay.sp`, run by hand as `ngspice -b clkin_delay.sp` beside a copy of the kit's .spiceinit |
+| switches | `tclsh tests/ron/run_ron.tcl` | design review F2: each switch's on-resistance at the node voltages it sees, at ss, 1.08 V, -40 and 125 C, with its sizes read from the cells; fas_bsw 2 ns after its enable |
+| d_cosim | `ngspice -b tests/cosim_smoke.sp` from the root, after `tclsh tb/build_cosim.tcl` | the sequencer RTL in d_cosim: the first TRK, VLD, PRESET and CLRN edges after a release at 20 ns; prints cosim_ok |
 
 ## 5. Folders
 
@@ -323,10 +389,10 @@ is signed off, and SIGNOFF OPEN means that every failure is listed in `signoff/p
 | tb/ | the sequencer's self-checking bench, reset test and runner |
 | benches/ | ngspice decks of the rows and their post scripts, the shared whole-circuit fixture and next stage, and the configurations of the runs outside CI (`long.toml`, `crossings.toml`, `crossings_core.toml`) |
 | tcl/ | the measurement library fas_measure (coherent DFT, SNDR, SFDR, gain, held values, start-up, settling, A/B prediction, phase margin, noise, run cost) and fas_taps (the core bench's unit gains and rejection) |
-| layout/ | the core's Magic script and its picture's KLayout script |
+| layout/ | the core's Magic script and the Magic script of its picture |
 | flow/ | the sequencer's ORFS settings, SDC, track and routing scripts, its per-corner slack report and picture scripts, and the fas_clkin deck for the SDC's clock edges |
 | tests/ | tcltests of the libraries (tests/tcl), own tests of the unit driver (tests/udrv) and of the switches (tests/ron), planted faults (tests/faults), test inputs (tests/cases) |
 | signoff/ | the locked limits, the configurations of the sampler and of the drawn core, and the list of open items |
 | scripts/ | the make targets |
-| doc/ | the datasheet (`doc/datasheet.md`), the review table, the design failures and the layout pictures |
+| doc/ | the datasheet (`doc/datasheet.md`), the review table, the design failures, the layout pictures and the datasheet's curves |
 | runs/ | recorded long runs |

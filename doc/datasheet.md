@@ -26,106 +26,242 @@ The blocks are described in the following table.
 | block | function |
 |---|---|
 | fas_core | eight units, each with a 250 fF MIM capacitor per side and input, bottom-plate, common-mode, left-plate hold and transfer switches; Cf of four units per side; SUM reset to VCMI |
-| fas_udrv | unit driver; a latch set by the rising CLKI edge inside SMP sets the sampling instant |
-| fas_clkin | CLK receiver and the CLKI driver of the eight unit drivers |
+| fas_udrv | unit driver; a latch set by the rising CLKI edge inside SMP sets the sampling instant, and CLRN low closes the bottom-plate switch alone |
+| fas_clkin | CLK receiver, the CLKI driver of the eight unit drivers, and CLKD to the sequencer taken from the CLKI net |
 | fas_seq | phase sequencer, registered on the falling CLK edge |
 | fas_phgen | non-overlapping transfer and reset phases, and the CMFB's phases |
 | fas_ota | folded-cascode OTA with a PMOS input pair |
 | fas_cmfb | switched-capacitor common-mode feedback, with a preset loop for start-up |
 | fas_bias | bias currents, VCMI buffer, VCMO and the CMFB's reference |
-| fas_bsw | bootstrapped switch of the output short |
+| fas_bsw | bootstrapped switch for nodes above 0.4 V: the output short and the CMFB's output-side switches |
 
 ## 2. Pins
 
+The pins of the block are listed in the following table.
+
 | pin | direction | description |
 |---|---|---|
-| VDDA | supply | OTA and bias, 1.08 to 1.32 V |
-| VDDD | supply | clock path, drivers, bootstraps and sequencer, 1.08 to 1.32 V |
+| VDDA | supply | OTA and bias |
+| VDDD | supply | clock path, drivers, bootstraps and sequencer |
 | VSS | supply | ground |
-| INP, INN | input | IF input, common mode 0.25 V set by the driver, 0.4 Vpp differential full scale |
-| CLK | input | 200 MHz, 0 to VDDD |
-| RST_N | input | reset, asserted asynchronously and released on a falling CLK edge |
+| INP, INN | input | IF input, common mode set by the driver |
+| CLK | input | sampling clock |
+| RST_N | input | reset, asserted low asynchronously, released synchronously |
 | TM1, TM0 | input | test mode: 00 normal, 01 set A alone, 10 set B alone, 11 both sets sample and none transfers |
-| IREF | input | 10 uA into the pin |
-| OUTP, OUTN | output | differential output, common mode 0.55 V, return-to-reset |
-| VLD | output | high for one CLK period around each valid output |
+| IREF | input | bias reference current into the pin |
+| OUTP, OUTN | output | differential output, return-to-reset |
+| VLD | output | high for the CLK period in which an output is taken |
 
 ## 3. Operating conditions
+
+The block is specified and verified over the conditions in the following table.
 
 | parameter | value |
 |---|---|
 | supplies VDDA, VDDD | 1.08 to 1.32 V |
 | temperature | -40 to 125 C |
-| input source | 25 ohm a leg |
+| process | IHP SG13G2 tt, ss and ff, with typical, worst and best passives |
+| input source | 50 ohm differential (25 ohm a leg) |
 | input common mode | 0.25 V |
-| input full scale | 0.4 Vpp differential |
-| clock | 200 MHz, 50 ps edges |
-| load | 0.3 pF a side, switched as in section 4 |
+| input full scale (0 dBFS) | 0.4 Vpp differential |
+| clock | 200 MHz, 0 to VDDD, 50 ps edges through 50 ohm |
+| RST_N, TM1, TM0 | 0 to VDDD, with no timing relation to CLK |
+| IREF | 10 uA |
+| load | 0.3 pF a side, switched as in section 4.2 |
+| output common mode | 0.55 V |
 
 ## 4. Timing
 
-One frame is eight CLK periods (40 ns, t = 0 at the rising edge where unit 0 samples). Unit k
-samples at the rising CLKI edge at k x 5 ns after tracking for 1.5 periods. Set A (units 0 to 3)
-transfers from 17.5 to 32.5 ns and set B (units 4 to 7) from 37.5 to 52.5 ns. Each transfer
-follows a 5 ns reset in which SUMP and SUMN go to VCMI and OUTP is shorted to OUTN.
+### 4.1 The frame
 
-VLD is high over the last period of each transfer. The next stage takes the output at the
-rising CLK edge inside VLD, must disconnect at that edge and must reconnect when that CLK phase
-ends, at the start of the reset, so that it loads the output during the whole transfer.
+One frame is eight CLK periods (40 ns). Times are counted from the rising CLK edge at which
+unit 0 samples. The sequencer registers every output on the falling CLK edge. Falling edge f
+(f = 0 to 7) lies at 5f + 2.5 ns, and interval f runs from it to the next falling edge. Units 0
+to 3 form set A and units 4 to 7 set B. Unit k samples at the rising CLKI edge at 5k ns, which
+its driver's latch catches inside SMP. The phases of one frame in normal operation are given in
+the following table.
 
-After RST_N is released the first valid output follows a full frame. Outputs from 200 ns after
-the release lie within 0.4 mV of their settled values.
+| signal | high in intervals | high from, to |
+|---|---|---|
+| TRK k (unit k tracks) | k-2 and k-1 (mod 8) | 5k - 7.5 ns, 5k + 2.5 ns |
+| SMP k (unit k may sample) | k-1 (mod 8) | 5k - 2.5 ns, 5k + 2.5 ns |
+| RCF (SUM reset to VCMI, OUTP shorted to OUTN) | 2 and 6 | 12.5 ns, 17.5 ns and 32.5 ns, 37.5 ns |
+| XFA (set A transfers) | 3, 4 and 5 | 17.5 ns, 32.5 ns |
+| XFB (set B transfers) | 7, 0 and 1 | 37.5 ns, 52.5 ns |
+| VLD | 5 (set A) and 1 (set B) | 27.5 ns, 32.5 ns and 47.5 ns, 52.5 ns |
+| CLRN k | low in test modes only (section 6) | |
 
-## 5. Test mode
+A unit tracks for 1.5 periods before its sample, so exactly two units load the input at every
+sampling edge. The unit driver raises BP and IN 0.5 ns after TRK, and IN falls about 0.3 ns
+after BP. HOLD is the complement of IN, so a left plate is held on VCMI whenever its unit
+is not tracking. The non-overlap of XA, XB and RCF and the CMFB's phases P1 (either transfer)
+and P2 (reset) come from fas_phgen.
 
-With TM = 01 set A works alone and with TM = 10 set B alone. The idle set keeps sampling, so the
-input and the working set see the same switching as in normal operation. From its transfer
-window, in which SUM is held in reset, until the second period of their next track, the idle
-set's units keep their bottom-plate switches closed with the left plates on VCMI. A mode change
-is taken after two equal samples of TM, and VLD is withheld for every set whose life it crosses.
+### 4.2 Output and next stage
 
-The tester records 32 outputs of set A alone and 32 of set B alone and counts the CLK cycles N
-from the first output of A's record to the first of B's. It takes each set's complex gain GA and
-GB at the low IF, turns GB back by the low IF's advance over N x 5 ns, and predicts the A/B spur
-at 24.21875 MHz as |GA - GB| / |GA + GB|.
+Each output is taken at the rising CLK edge inside VLD: at 30 ns for set A and at 50 ns for set
+B, 12.5 ns after its transfer starts. The OTA settles to 0.2 % within 8 ns of the transfer edge
+(row ota_settling). The next stage must disconnect at that edge and reconnect when that CLK
+phase ends, at the start of the reset, so that it loads the output during the whole transfer.
+Its own reset switch must close only after its connect switch has opened and open before it
+closes again. The benches switch their 0.3 pF loads this way, with 0.5 ns and 100 ps between the
+two.
 
-## 6. Characteristics
+### 4.3 Reset and start-up
 
-The following table gives every row of the specification with its worst figure over the corners
-and mismatch samples that the row names. Whole-circuit figures simulate the core extracted from
-its layout (capacitance only) with the other blocks from their schematics. Unless named, each
-figure comes from the sign-off run of `.ci/run` on commit b2c7c12.
+RST_N low sets the sequencer at once: TRK, SMP, XFA, XFB and VLD low, RCF and every CLRN high,
+and PRESET high, which holds the common-mode loop closed through the CMFB's preset
+transconductor. The release passes two falling-edge flip-flops, and the third falling CLK edge
+after RST_N rises is falling edge 0 of the first frame. Both sets start idle, so their first
+windows are resets of Cf, and the first VLD is set B's, in interval 1 of the second frame. The
+first output is therefore taken 60 ns after the release. PRESET falls at the end of interval 2
+of the second frame. In the benches the supplies ramp from 0 V in 5 ns, RST_N rises at 20 ns,
+falling edge 0 comes at 32.5 ns, the first output is taken at 80 ns and PRESET falls at
+87.5 ns.
+
+The specification's row startup requires every output from 200 ns after the release to lie
+within 0.4 mV of the output one low-IF period (64 outputs) later. The outputs settle from the
+first one, 60 ns after the release, at tt, ss and ff. With RST_N asserted again mid-frame at
+610 ns, the outputs settle 80 ns after its release (`make reset`, `runs/reset_tt.txt`, commit
+b253b9e).
+
+### 4.4 Test-mode changes
+
+TM is sampled on falling CLK edges through a two-stage synchroniser, and a new mode is accepted
+when two successive synchronised samples agree. It takes effect at the fourth falling CLK edge
+after TM changes, and a change from 01 to 10 never passes through 00 or 11. Each set takes the
+accepted mode as its tag when its first unit starts tracking (set A at falling edge 6, set B at
+falling edge 2), and its life ends with its transfer window. The window obeys the tag. A mode
+change during a set's life withholds that set's VLD, so an output flagged by VLD always comes
+from four samples taken under one mode. The idle set of a test mode never raises VLD.
+
+## 5. Characteristics
+
+The following table gives every row of the specification with its worst figure over the
+corners and mismatch samples that the row names. Whole-circuit, OTA and noise figures simulate
+the core extracted from its layout (capacitance only) with the other blocks from their
+schematics. Unless named, each figure comes from the sign-off run of `.ci/run` on commit
+b2c7c12.
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
-| main_typical (SNDR) | at least 40 dB | 59.634 dB | tt | extracted core |
-| main_corners (SNDR) | at least 40 dB | 57.074 dB | ff | extracted core |
-| startup | at most 200 ns | 60.002 ns | tt, ss, ff | extracted core |
-| rejection_250 | at least 30 dB | 34.104 dB | tt sample 1 | extracted core |
-| rejection_300 | at least 30 dB | 36.735 dB | ss sample 3 | extracted core |
-| sfdr | at least 50 dB | 58.178 dB | ff | extracted core |
-| ota_settling | at most 8 ns | 7.1942 ns | ss, 125 C | schematic |
-| ota_phase_margin | at least 60 deg | 85.213 deg | ff, -40 C | schematic |
-| cm_phase_margin | at least 60 deg | 108.19 deg | ss, -40 C | schematic |
-| replica_phase_margin | at least 60 deg | 88.932 deg | ff, -40 C | schematic |
-| noise | at most 60 nV/rtHz | 57.078 nV/rtHz | tt | schematic with the extracted core's capacitances |
+| main_typical (SNDR) | at least 40 dB | 59.634 dB | tt | schematic blocks, extracted core |
+| main_corners (SNDR) | at least 40 dB | 57.074 dB | ff | schematic blocks, extracted core |
+| startup | at most 200 ns | 60.002 ns | tt, ss, ff | schematic blocks, extracted core |
+| rejection_250 | at least 30 dB | 34.104 dB | tt sample 1 | schematic blocks, extracted core |
+| rejection_300 | at least 30 dB | 36.735 dB | ss sample 3 | schematic blocks, extracted core |
+| sfdr | at least 50 dB | 58.178 dB | ff | schematic blocks, extracted core |
+| ota_settling | at most 8 ns | 7.1942 ns | ss, 125 C | schematic OTA, CMFB and bias, extracted core |
+| ota_phase_margin | at least 60 deg | 85.213 deg | ff, -40 C | schematic OTA, CMFB and bias, extracted core |
+| cm_phase_margin | at least 60 deg | 108.19 deg | ss, -40 C | schematic OTA, CMFB and bias, extracted core |
+| replica_phase_margin | at least 60 deg | 88.932 deg | ff, -40 C | schematic OTA, CMFB and bias, extracted core |
+| noise | at most 60 nV/rtHz | 57.078 nV/rtHz | tt | estimate from .noise of the schematic OTA, CMFB and bias with the extracted core, plus kT/C |
 | power | at most 3.2 mW | not measured | | |
-| ab_prediction | at most 3 dB | 0.586 dB | tt seed 6 | extracted core, `runs/abtest_tt.txt` (commit 628238d) |
+| ab_prediction | at most 3 dB | 0.586 dB | tt seed 6 | schematic blocks, extracted core; `runs/abtest_tt.txt` (commit 628238d), outside CI |
 | model_agreement | at most 0.2 dB | not measured | | |
-| logic_bench | 0 failures | 0 | | RTL |
-| logic_reset | 0 unknowns | 0 | | RTL |
+| logic_bench | 0 failures | 0 | | RTL in Icarus |
+| logic_reset | 0 unknowns | 0 | | RTL in Icarus |
 | logic_route | 0 violations | 0 | slow, fast | routed sequencer |
 | logic_setup_slack | at least 0 ns | 1.3117 ns | slow | routed sequencer |
 | logic_hold_slack | at least 0 ns | 0.119 ns | fast | routed sequencer |
-| core_rejection | at least 30 dB | 34.144 dB | tt sample 2 | extracted core (fas_core sign-off) |
+| core_rejection | at least 30 dB | 34.144 dB | tt sample 2 | extracted core with the schematic OTA, CMFB and bias (fas_core sign-off) |
+| rejection_250_stretch | at least 33 dB | 34.104 dB | tt sample 1 | schematic blocks, extracted core |
+| rejection_300_stretch | at least 33 dB | 36.735 dB | ss sample 3 | schematic blocks, extracted core |
+| ab_spur_model (stretch) | at least 60 dB | not measured | | |
 
-At 200.78125 MHz and 0.4 Vpp the output's passband gain is -0.23 dB at tt, and the largest spur
-at every corner is the A/B spur at 24.22 MHz, -59.9 dBc at tt.
+At 200.78125 MHz and 0 dBFS the passband gain is -0.23 dB at tt. The SNDR and SFDR are 59.6
+and 59.9 dB at tt, 58.8 and 60.1 dB at ss (-40 C, 1.08 V) and 57.1 and 58.2 dB at ff (125 C,
+1.32 V). The largest spur at every corner is the A/B spur at 24.22 MHz, -59.9 dBc at tt. The
+means of VCMI and VCMO over the record are 249.9 and 548.6 mV at tt. The rows ab_prediction,
+model_agreement, power and ab_spur_model are listed in `signoff/pending`.
 
-## 7. Layout
+## 6. Test mode
 
-The core is drawn in Magic from the kit's device generators. Its 24 capacitors a side stand in
-one common-centroid array with the sets interleaved and Cf in the centre, P and N mirrored,
-inside a ring of dummy capacitors.
+The test modes let a tester measure each set's gain and phase and predict the A/B spur of
+normal operation. The modes are given in the following table.
 
-![fas_core layout](fas_core_layout.png)
+| TM1, TM0 | mode | outputs flagged by VLD |
+|---|---|---|
+| 00 | normal: the sets transfer in turn | both sets |
+| 01 | set A alone: set B's window is a reset | set A |
+| 10 | set B alone: set A's window is a reset | set B |
+| 11 | both sets sample and none transfers (offset and feedthrough) | both sets |
+
+The idle set keeps sampling, so the input and the working set see the same switching as in
+normal operation. From its window, in which SUM is held in reset, until the start of the second
+interval of their next track, the idle set's units hold CLRN low. Their bottom-plate switches
+then stay closed with the left plates on VCMI, so the right plates restart tracking from VCMI
+as after a transfer.
+
+The tester predicts the A/B spur as follows.
+
+1. Apply the 200.78125 MHz tone at the input and set TM to 01.
+2. Record 32 outputs of set A, taken at the edges flagged by VLD.
+3. Set TM to 10 and record 32 outputs of set B in the same way.
+4. Count the CLK cycles N from the first output of set A's record to the first of set B's.
+5. Take each set's complex gain GA and GB at the low IF from bin 1 of its record.
+6. Turn GB back by the low IF's advance over N x 5 ns.
+7. Predict the A/B spur at 24.21875 MHz as |GA - GB| / |GA + GB|.
+
+On the extracted core at tt, over the eight mismatch seeds of row ab_prediction, normal
+operation gave A/B spurs of -59.3 to -55.9 dBc and the procedure predicted -58.9 to -55.5 dBc,
+within 0.011 to 0.586 dB (`make abtest CORNERS=tt`, `runs/abtest_tt.txt`, commit 628238d).
+
+## 7. Typical performance curves
+
+Each curve is drawn by `make curves` from a table recorded in `runs/`, and its title names the
+run and whether it comes from the model, the schematic or the extracted layout.
+
+Figure 1 shows the full-scale transfer of set A at tt, 1.2 V and 27 C, from the transfer edge to
+14 ns after it, with the 0.2 % band about the final value and the 8 ns limit of ota_settling.
+The OTA, CMFB and bias are simulated from their schematics with the core extracted
+(`make settling`, `runs/settling_tt.txt`, commit 8f5d418). The output settles after 5.42 ns.
+
+![Figure 1: full-scale transfer at tt](curve_settling.png)
+
+The output spectrum of 1024 outputs at tt, the rejection against input frequency from 190 to
+310 MHz, and SFDR and SNDR against input amplitude come from the real-number model's sweeps.
+Those sweeps are not recorded yet, so the three curves are not drawn.
+
+## 8. Simulation views
+
+Each analog block is a SPICE subcircuit, and `cells/fas_top.sp` connects them under the pins of
+section 2. fas_top takes the sequencer as the subcircuit fas_seq, which a deck defines either as
+the RTL in ngspice's d_cosim (`benches/fas_seq_rtl.sp`) or as the kit's standard cells. In
+d_cosim the RTL's outputs carry 150 ps of delay for the flip-flops' clock-to-output, and the
+bridges add 80 ps edges.
+
+The d_cosim wrapper `fas_seq_cosim` carries one input and one output vector, mapped as in the
+following table. A deck lists the nodes of each vector from the most significant bit, so the
+input list is [TM1 TM0 RST_N CLKD].
+
+| vector | bits | signal |
+|---|---|---|
+| din | 3, 2 | TM1, TM0 |
+| din | 1 | RST_N |
+| din | 0 | CLK |
+| dout | 28 to 21 | CLRN 7 to 0 |
+| dout | 20 | PRESET |
+| dout | 19 | VLD |
+| dout | 18 | RCF |
+| dout | 17 | XFB |
+| dout | 16 | XFA |
+| dout | 15 to 8 | SMP 7 to 0 |
+| dout | 7 to 0 | TRK 7 to 0 |
+
+## 9. Layout
+
+The core is drawn in Magic from the kit's device generators and measures 240 by 242 um. Its
+24 capacitors a side stand in one common-centroid array with the sets interleaved and Cf in the
+centre, P and N mirrored, inside a ring of dummy capacitors tied to VSS. Each unit's switches
+sit beside its capacitors in one orientation, with equal wires to SUM and from the drivers.
+Figure 2 is plotted by Magic from the core's GDS (`make doc/fas_core_layout.png`, commit
+8f5d418).
+
+![Figure 2: fas_core layout](fas_core_layout.png)
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow at 200 MHz on a die 145 um
+square, with 49 flip-flops. Figure 3 is drawn by OpenROAD from the flow's final database
+(`make doc/fas_seq_layout.png`, commit 954e39a).
+
+![Figure 3: fas_seq layout](fas_seq_layout.png)
