@@ -47,7 +47,7 @@ namespace eval curves {
             xlabel  "Input amplitude (dBFS, 0 dBFS = 0.4 Vpp differential)"
             ylabel  "SFDR, SNDR (dB)"
             style   linespoints
-            yrange  {0 120}
+            yrange  {0 *}
             limit   {50 "sfdr at 0 dBFS: at least 50 dB"}
             limit_at {0}
         }

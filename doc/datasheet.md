@@ -25,8 +25,8 @@ The blocks are described in the following table.
 
 | block | function |
 |---|---|
-| fas_core | eight units, each with a 250 fF MIM capacitor per side and input, bottom-plate, common-mode, left-plate hold and transfer switches; Cf of four units per side; SUM reset to VCMI |
-| fas_udrv | unit driver; a latch set by the rising CLKI edge inside SMP sets the sampling instant, and CLRN low closes the bottom-plate switch alone |
+| fas_core | eight units, each with a 250 fF MIM capacitor a side and its input, bottom-plate, common-mode, left-plate hold and transfer switches, Cf of four units a side, and the SUM reset to VCMI |
+| fas_udrv | unit driver whose latch, set by the rising CLKI edge inside SMP, fixes the sampling instant (CLRN low closes the bottom-plate switch alone) |
 | fas_clkin | CLK receiver, the CLKI driver of the eight unit drivers, and CLKD to the sequencer taken from the CLKI net |
 | fas_seq | phase sequencer, registered on the falling CLK edge |
 | fas_phgen | non-overlapping transfer and reset phases, and the CMFB's phases |
@@ -92,8 +92,8 @@ the following table.
 | CLRN k | low in test modes only (section 6) | |
 
 A unit tracks for 1.5 periods before its sample, so exactly two units load the input at every
-sampling edge. The unit driver raises BP and IN 0.5 ns after TRK, and IN falls about 0.3 ns
-after BP. HOLD is the complement of IN, so a left plate is held on VCMI whenever its unit
+sampling edge. The unit driver raises BP and IN about 0.5 ns after TRK rises, and IN falls
+about 0.3 ns after BP. HOLD is the complement of IN, so a left plate is held on VCMI whenever its unit
 is not tracking. The non-overlap of XA, XB and RCF and the CMFB's phases P1 (either transfer)
 and P2 (reset) come from fas_phgen.
 
@@ -157,7 +157,7 @@ b2c7c12.
 | replica_phase_margin | at least 60 deg | 88.932 deg | ff, -40 C | schematic OTA, CMFB and bias, extracted core |
 | noise | at most 60 nV/rtHz | 57.078 nV/rtHz | tt | estimate from .noise of the schematic OTA, CMFB and bias with the extracted core, plus kT/C |
 | power | at most 3.2 mW | not measured | | |
-| ab_prediction | at most 3 dB | 0.586 dB | tt seed 6 | schematic blocks, extracted core; `runs/abtest_tt.txt` (commit 628238d), outside CI |
+| ab_prediction | at most 3 dB | 0.586 dB | tt seed 6 | schematic blocks, extracted core, `runs/abtest_tt.txt` (commit 628238d), outside CI |
 | model_agreement | at most 0.2 dB | not measured | | |
 | logic_bench | 0 failures | 0 | | RTL in Icarus |
 | logic_reset | 0 unknowns | 0 | | RTL in Icarus |
@@ -172,8 +172,9 @@ b2c7c12.
 At 200.78125 MHz and 0 dBFS the passband gain is -0.23 dB at tt. The SNDR and SFDR are 59.6
 and 59.9 dB at tt, 58.8 and 60.1 dB at ss (-40 C, 1.08 V) and 57.1 and 58.2 dB at ff (125 C,
 1.32 V). The largest spur at every corner is the A/B spur at 24.22 MHz, -59.9 dBc at tt. The
-means of VCMI and VCMO over the record are 249.9 and 548.6 mV at tt. The rows ab_prediction,
-model_agreement, power and ab_spur_model are listed in `signoff/pending`.
+means of VCMI and VCMO over the record are 249.9 and 548.6 mV at tt. The rows power,
+ab_prediction and model_agreement are listed in `signoff/pending`, and the stretch row
+ab_spur_model waits for the model's command bench.
 
 ## 6. Test mode
 
@@ -239,11 +240,11 @@ input list is [TM1 TM0 RST_N CLKD].
 |---|---|---|
 | din | 3, 2 | TM1, TM0 |
 | din | 1 | RST_N |
-| din | 0 | CLK |
+| din | 0 | CLKD, the sequencer's clock from fas_clkin |
 | dout | 28 to 21 | CLRN 7 to 0 |
 | dout | 20 | PRESET |
 | dout | 19 | VLD |
-| dout | 18 | RCF |
+| dout | 18 | RCF (RCFW into fas_phgen) |
 | dout | 17 | XFB |
 | dout | 16 | XFA |
 | dout | 15 to 8 | SMP 7 to 0 |
