@@ -309,7 +309,7 @@ printed, failures too, to `runs/BENCH_CORNERS_sSAMPLES.txt`. SAMPLES=0 runs the 
 | `make tolerance BENCH=conv CORNER=tt` | a whole-circuit bench at its own tolerances beside a reltol 1e-4 run |
 | `make layout`, `make doc/fas_core_layout.png` | the drawn core's GDS, and its picture, plotted by Magic (`layout/fas_core_picture.tcl`) on a virtual X display and converted by netpbm |
 | `make settling` | ota_tran once at tt, 27 C, with the OTA, CMFB and bias from their schematics and the core extracted, recorded as the differential output every 0.1 ns from the transfer edge to 14 ns after it (`runs/settling_tt.txt`) |
-| `make curves` | the datasheet's curves (`doc/curve_NAME.png`) from the tables in `runs/`, with gnuplot (section 4.1) |
+| `make curves` | the datasheet's curves (`doc/curve_NAME.png`) from the tables in `runs/`, with gnuplot |
 | `make flow`, `make doc/fas_seq_layout.png` | the sequencer through ORFS at 200 MHz and its DRC, as the bench flow does in CI, and the layout's picture (section 1.2) |
 | `make clkin` | fas_clkin's CLKD and CLKI edges at ss and ff, -40 and 125 C, for the sequencer's SDC |
 
@@ -375,7 +375,8 @@ described in the following table.
 | abtest | bench of `benches/long.toml` | the whole circuit: 64 outputs in normal mode from 200 ns after the release, then 32 of set A alone and 32 of set B alone, each mode change between VLD pulses, and the tester's prediction |
 | ota_tran, ota_ac, noise | benches | set A's full-scale transfer from the reset state, the loop gains of the transfer configuration, and its .noise with kT/C |
 | core | bench of `signoff/fas_core.toml` | each unit alone, with the passband and folding tones at 0 and 90 degrees and with no input |
-| seq | `tclsh tb/run_seq.tcl` (bench seq) | `tb/fas_seq_tb.sv`: a reference model built from the history of the pins (each falling edge numbered, the pins sampled there, whether the sequencer runs, its frame position and the accepted mode) predicts every output, compared 1 ns after every falling edge and PRESET also 0.1 ns after every fall of RST_N; each VLD is checked against the sequencer's own TRK record (every unit of the set tracked two whole intervals of the set's life under one mode, with no reset), and each idle window must clear exactly its set's units until the second interval of their next track; prints the mismatches, then failures = N. `tb/fas_seq_reset_tb.sv`: every flip-flop powers up unknown, RST_N is unknown for 1 ns and low for eight periods with TM unknown for four of them, and every output bit that is x or z 1 ns after a falling edge, until 100 periods after the release, counts; prints unknowns = N, and a run with no VLD gives no figure |
+| seq | `tclsh tb/run_seq.tcl` (bench seq) | `tb/fas_seq_tb.sv`: a reference model built from the history of the pins (each falling edge numbered, the pins sampled there, whether the sequencer runs, its frame position and the accepted mode) predicts every output, compared 1 ns after every falling edge and PRESET also 0.1 ns after every fall of RST_N; each VLD is checked against the sequencer's own TRK record (every unit of the set tracked two whole intervals of the set's life under one mode, with no reset), and each idle window must clear exactly its set's units until the second interval of their next track; prints the mismatches, then failures = N |
+| seq, reset test | the same | `tb/fas_seq_reset_tb.sv`: every flip-flop powers up unknown, RST_N is unknown for 1 ns and low for eight periods with TM unknown for four of them, and every output bit that is x or z 1 ns after a falling edge, until 100 periods after the release, counts; prints unknowns = N, and a run with no VLD gives no figure |
 | unit driver | `tclsh tests/udrv/run_udrv.tcl` | design review F1: TRK and SMP late by 0 to 1 ns after CLKI falls, each order, at tt (1.2 V, 27 C) and ss (1.08 V, -40 C); BP must fall once a frame 0 to 250 ps after the rising CLKI edge inside SMP, stay below 10 % of VDDD until TRK rises again, IN must fall 0.15 to 0.5 ns after BP and BP rise 0.3 to 0.8 ns after TRK; and an idle set's clear at each corner. CLKI's fall at the corner comes from `tests/udrv/clkin_delay.sp`, run by hand as `ngspice -b clkin_delay.sp` beside a copy of the kit's .spiceinit |
 | switches | `tclsh tests/ron/run_ron.tcl` | design review F2: each switch's on-resistance at the node voltages it sees, at ss, 1.08 V, -40 and 125 C, with its sizes read from the cells; fas_bsw 2 ns after its enable |
 | d_cosim | `ngspice -b tests/cosim_smoke.sp` from the root, after `tclsh tb/build_cosim.tcl` | the sequencer RTL in d_cosim: the first TRK, VLD, PRESET and CLRN edges after a release at 20 ns; prints cosim_ok |
