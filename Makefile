@@ -7,8 +7,8 @@ LAYOUT  := build/layout/fas_core.gds
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout sim test abtest frame reset core_rc mismatch tolerance crossings clkin flow clean \
-        model model_rejection model_linearity model_spectrum model_abtest
+.PHONY: all rtl layout sim test abtest frame reset core_rc model-params model-fault mismatch tolerance crossings clkin flow clean \
+        model model-rejection model-linearity model-spectrum model-abtest
 
 all: rtl
 
@@ -27,8 +27,11 @@ $(LAYOUT): layout/fas_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fas_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-doc/fas_core_layout.png: $(LAYOUT) layout/fas_core_png.py
-	klayout -zz -r layout/fas_core_png.py -rd gds=$(LAYOUT) -rd png=$@
+doc/fas_core_layout.png: $(LAYOUT) layout/fas_core_picture.tcl
+	tclsh scripts/tools.tcl xvfb-run=xvfb pnmtopng=netpbm
+	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) layout/fas_core_picture.tcl < /dev/null > build/layout/picture.log 2>&1
+	test -s build/layout/fas_core_layout.png || { tail -20 build/layout/picture.log; exit 1; }
+	cp build/layout/fas_core_layout.png $@
 
 # ---- the sequencer through ORFS at 200 MHz, and fas_clkin's edges for its SDC ---------
 flow:
@@ -55,6 +58,14 @@ test: rtl layout
 abtest frame reset core_rc: rtl layout
 	tclsh scripts/long.tcl $@ "$(CORNERS)" "$(SAMPLES)"
 
+# ---- the model's parameters from block runs, eight seeds at typical by default ---------
+model-params: rtl layout
+	tclsh scripts/long.tcl model_blocks "$(or $(CORNERS),tt)" "$(or $(SAMPLES),8)"
+
+# ---- the set-B capacitor fault through the model, recorded in runs/ ---------------------
+model-fault:
+	tclsh scripts/model_fault.tcl tests/faults/setb_cap_small.patch tt
+
 # ---- the transfer with ten mismatch samples at typical, recorded in runs/ ------------------
 mismatch: rtl layout
 	tclsh scripts/long.tcl ota_tran tt 10
@@ -73,8 +84,18 @@ PARAMETERS ?= tests/cases/model_nominal.txt
 model:
 	tclsh scripts/model.tcl $(PARAMETERS)
 
-model_rejection model_linearity model_spectrum model_abtest:
-	tclsh scripts/model_runs.tcl $(@:model_%=%)
+model-rejection model-linearity model-spectrum model-abtest:
+	tclsh scripts/model_runs.tcl $(@:model-%=%)
+
+# ---- datasheet curves from the tables in runs/, and the recorded transfer they plot ------
+.PHONY: curves settling
+
+curves:
+	tclsh scripts/tools.tcl gnuplot=gnuplot-nox
+	tclsh scripts/curves.tcl
+
+settling: layout
+	tclsh scripts/settling.tcl
 
 clean:
 	rm -rf build
