@@ -84,8 +84,9 @@ PARAMETERS ?= tests/cases/model_nominal.txt
 model:
 	tclsh scripts/model.tcl $(PARAMETERS)
 
+# NOISE=keep or off overrides each record's own choice
 model-rejection model-linearity model-spectrum model-abtest:
-	tclsh scripts/model_runs.tcl $(@:model-%=%)
+	tclsh scripts/model_runs.tcl $(@:model-%=%) $(if $(NOISE),-noise $(NOISE))
 
 # ---- datasheet curves from the tables in runs/, and the recorded transfer they plot ------
 .PHONY: curves settling
