@@ -144,11 +144,11 @@ proc linearity {parameters} {
             {%d %.6g %.4f %.3f %.3f %.3f}]
         if {$level in {-40 -20 -6 0}} {
             note "at $level dBFS: SNDR [format %.3f [dict get $figures sndr_db]] dB, SFDR\
-                [format %.3f [dict get $figures sfdr_db]] dB, third harmonic\
+                [format %.3f [dict get $figures sfdr_db]] dB, bin 3 (the third harmonic's)\
                 [format %.3f $third] dBc"
         }
     }
-    list "amplitude_dbfs amplitude_v gain_db sndr_db sfdr_db hd3_dbc" $rows
+    list "amplitude_dbfs amplitude_v gain_db sndr_db sfdr_db bin3_dbc" $rows
 }
 
 # ==========================================================================
@@ -177,8 +177,10 @@ proc spectrum {parameters} {
     }
     note "gain [format %.4f [dict get $figures gain_db]] dB, SNDR [format %.3f \
         [dict get $figures sndr_db]] dB, SFDR [format %.3f [dict get $figures sfdr_db]] dB"
-    note "A/B spur at 24.21875 MHz [format %.3f [dict get $figures spur_dbc]] dBc, third\
-        harmonic [format %.3f [fas_measure::spur_dbc $bins 16 48]] dBc"
+    note "A/B spur at 24.21875 MHz (bin 496) [format %.3f [dict get $figures spur_dbc]] dBc,\
+        bin 48 (the third harmonic's) [format %.3f [fas_measure::spur_dbc $bins 16 48]] dBc,\
+        bin 512 (fo/2, where a difference of the sets' offsets lands)\
+        [format %.3f [fas_measure::spur_dbc $bins 16 512]] dBc"
     list "bin frequency_mhz level_dbc" $rows
 }
 
