@@ -285,8 +285,11 @@ proc abtest {files} {
 # run and record
 # ==========================================================================
 set started [clock seconds]
+# Only the model's sources and the parameter files count: a record that an
+# earlier run left in runs/ changes nothing that this run reads.
 set commit [string trim [exec git rev-parse --short HEAD]]
-if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
+set sources [concat {model rtl tcl scripts Makefile} $files]
+if {[string trim [exec git status --porcelain --untracked-files=no -- {*}$sources]] ne ""} {
     append commit " with uncommitted changes"
 }
 set status 0
