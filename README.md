@@ -350,29 +350,37 @@ sets that do not alternate in normal mode, and a mode change inside a record.
 
 The long records on the model are written by `scripts/model_runs.tcl` as tables
 (`runs/model_NAME.dat`, one `#` line naming the columns) beside a record of the command, commit,
-date, parameter files and figures (`runs/model_NAME.txt`). Until the command bench writes
-parameter files from block runs, they run on the project's test inputs: `model_nominal.txt`,
-written by hand, and eight files perturbed from it by `tests/cases/make_model_seeds.tcl`. Their
-figures describe those inputs, not the circuit, and the runs are to be made again with block-run
-parameters. The runs of commit 203b2fb gave the following figures.
+date, parameter files and figures (`runs/model_NAME.txt`). They take the parameter files of the
+block runs at tt that `make model-params` recorded (`runs/model_params_tt_s1.txt` to `s8`, one a
+mismatch seed of ab_prediction), seed 1 where one file serves. The rejection and the tester
+procedure take the transfer alone, with noise_uv set to 0 in copies of the files, as the alias
+and A/B benches and the bench model see it; the linearity and the spectrum keep the noise of
+the files (272 to 276 uV rms an output, from the noise bench's estimate). `NOISE=keep` or
+`NOISE=off` turns that choice, and the record's name then ends in _noise or _quiet. The runs of
+commit 17246ac gave the following figures.
 
 | record | what it runs | figures |
 |---|---|---|
-| `runs/model_rejection` | 153 coherent tones from 190.625 to 309.375 MHz, 0.78125 MHz apart | passband gain -0.313 dB; rejection 35.307 dB at 250.78125 MHz, 35.094 dB at 249.21875 MHz, 38.215 dB at 299.21875 and 300.78125 MHz, 0.000 dB at the image 199.21875 MHz; the zeros at 250 and 300 MHz read the model's numerical floor (299 and 300 dB), since the file's units are equal |
-| `runs/model_linearity` | -40 to 0 dBFS in 1 dB steps at 200.78125 MHz | SNDR and SFDR 66.61 dB at 0 dBFS, 78.62 dB at -6 dBFS and 146.62 dB at -40 dBFS, all set by the third harmonic of ota_gain_error (the file has no noise) |
-| `runs/model_spectrum` | 1024 outputs at 200.78125 MHz, full scale | third harmonic -66.61 dBc, A/B spur -285.6 dBc, every other bin under -240 dBc |
-| `runs/model_abtest` | the tester procedure on the eight seed files and 100 drawn sets | measured spurs -89.57 to -56.06 dBc (-73.35 to -62.79 dBc on the eight files), 105 of 108 above -80 dBc; no miss, worst error 5.6e-9 dB |
+| `runs/model_rejection` | 153 coherent tones from 190.625 to 309.375 MHz, 0.78125 MHz apart, seed 1, no noise | passband gain -0.297 dB; rejection 35.276 dB at 250.78125 MHz and 38.136 dB at 300.78125 MHz, 35.150 and 38.314 dB at 249.21875 and 299.21875 MHz, 77.4 and 71.7 dB at the zeros 250 and 300 MHz, 0.000 dB at the image 199.21875 MHz |
+| `runs/model_linearity` | -40 to 0 dBFS in 1 dB steps at 200.78125 MHz, 64 outputs each, seed 1 with its noise | SNDR 51.8 dB and SFDR 57.2 dB at 0 dBFS, 46.0 and 51.2 dB at -6 dBFS, 12.0 and 17.2 dB at -40 dBFS |
+| `runs/model_spectrum` | 1024 outputs at 200.78125 MHz, 0 dBFS, seed 1 with its noise | gain -0.298 dB, SNDR 50.7 dB, SFDR 54.1 dB; A/B spur -65.5 dBc; the largest spur is the fo/2 tone that the sets' offsets (5.33 and 4.76 mV) leave, -57.1 dBc in amplitude |
+| `runs/model_abtest` | the tester procedure on the eight files and 100 drawn sets, no noise | measured spurs -82.3 to -60.4 dBc (-73.2 to -64.3 dBc on the eight files), 106 of 108 above -80 dBc; no miss, worst error 6.8e-9 dB |
+| `runs/model_abtest_noise` | the same with the files' noise | 12 misses of 108, worst 5.5 dB; the eight files err by 0.96 to 2.76 dB |
 
 The tester procedure of section 3 runs on the model as the transistor bench runs it: the A/B
-bench's schedule (normal, TM = 01 at 1485 ns, TM = 10 at 2825 ns), 64 normal outputs from
-220 ns, 32 of each set alone from 60 ns after its change, GB turned back over the counted
-268 cycles. It runs for the eight files and for 100 sets drawn with a fixed seed from their
-spread (each parameter's mean and standard deviation over the eight), against the model's own
-normal-mode spur, and fails on any prediction more than 3 dB off where that spur exceeds
--80 dBc. The model has no coupling between the sets, so the test modes see exactly the gains of
-normal operation and the prediction matches to the DFT's rounding. What the model checks is the
-procedure's arithmetic (the records, the cycle count and the turn of GB); the coupling is the
-transistor bench's (abtest).
+bench's schedule (normal, TM = 01 at 1485 ns, TM = 10 at 2825 ns), 64 normal outputs from 220
+ns, 32 of each set alone from 60 ns after its change, GB turned back over the counted 268
+cycles. It runs for the eight files and for 100 sets drawn with a fixed seed from their spread
+(each parameter's mean and standard deviation over the eight), against the model's own
+normal-mode spur, and fails on any prediction more than 3 dB off where that spur exceeds -80
+dBc. The model has no coupling between the sets, so without noise the test modes see exactly the
+gains of normal operation and the prediction matches to the DFT's rounding. What that run checks
+is the procedure's arithmetic (the records, the cycle count and the turn of GB); the coupling is
+the transistor bench's (abtest), whose transient has no device noise. With the noise of the
+block runs the procedure misses: a 32-output record leaves each set's gain about 5e-4 uncertain,
+near the difference it measures, so the predictions err by up to 5.5 dB, 104 of the 108 of them
+high. A tester that must predict spurs near -65 dBc within 3 dB would average several records of
+each set. That run fails its target and stays listed in `signoff/pending`.
 
 ## 5. Commands
 
@@ -408,10 +416,10 @@ run's parameter file as `runs/model_params_CORNER_sN.txt`.
 | `make flow`, `make doc/fas_seq_layout.png` | the sequencer through ORFS at 200 MHz and its DRC, as the bench flow does in CI, and the layout's picture (section 1.2) |
 | `make clkin` | fas_clkin's CLKD and CLKI edges at ss and ff, -40 and 125 C, for the sequencer's SDC |
 | `make model PARAMETERS=FILE` | the model's figures for a parameter file (default `tests/cases/model_nominal.txt`) |
-| `make model-rejection` | rejection against input frequency on the model, 190.625 to 309.375 MHz (section 4.2) |
-| `make model-linearity` | SNDR and SFDR against input amplitude on the model, -40 to 0 dBFS |
-| `make model-spectrum` | a 1024-output spectrum of the model at 200.78125 MHz, full scale |
-| `make model-abtest` | the tester procedure on the model, eight parameter files and 100 drawn sets |
+| `make model-rejection` | rejection against input frequency on the model, 190.625 to 309.375 MHz, without noise (section 4.2) |
+| `make model-linearity` | SNDR and SFDR against input amplitude on the model, -40 to 0 dBFS, with noise |
+| `make model-spectrum` | a 1024-output spectrum of the model at 200.78125 MHz, full scale, with noise |
+| `make model-abtest` | the tester procedure on the model, eight parameter files and 100 drawn sets, without noise (NOISE=keep keeps it) |
 
 Tools: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, tclsh 8.6 with tcltest, make,
 Magic, netgen and KLayout (the flow's DRC deck), OpenROAD,
@@ -444,9 +452,9 @@ following table.
 | curve | table, record | columns | state |
 |---|---|---|---|
 | settling | `runs/settling_tt.txt` (`make settling`) | time_ns, vod_mv | drawn, `doc/curve_settling.png` |
-| spectrum | `runs/model_spectrum.dat`, `runs/model_spectrum.txt` | frequency_mhz, level_dbc | waits for the model's recorded sweep |
-| rejection | `runs/model_rejection.dat`, `runs/model_rejection.txt` | frequency_mhz, rejection_db | waits for the model's recorded sweep |
-| linearity | `runs/model_linearity.dat`, `runs/model_linearity.txt` | amplitude_dbfs, sfdr_db, sndr_db | waits for the model's recorded sweep |
+| spectrum | `runs/model_spectrum.dat`, `runs/model_spectrum.txt` | frequency_mhz, level_dbc | drawn, `doc/curve_spectrum.png` |
+| rejection | `runs/model_rejection.dat`, `runs/model_rejection.txt` | frequency_mhz, rejection_db | drawn, `doc/curve_rejection.png` |
+| linearity | `runs/model_linearity.dat`, `runs/model_linearity.txt` | amplitude_dbfs, sfdr_db, sndr_db | drawn, `doc/curve_linearity.png` |
 
 ### 5.2 Tests and benches
 

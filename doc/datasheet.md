@@ -174,7 +174,7 @@ and 59.9 dB at tt, 58.8 and 60.1 dB at ss (-40 C, 1.08 V) and 57.1 and 58.2 dB a
 1.32 V). The largest spur at every corner is the A/B spur at 24.22 MHz, -59.9 dBc at tt. The
 means of VCMI and VCMO over the record are 249.9 and 548.6 mV at tt. The rows power,
 ab_prediction and model_agreement are listed in `signoff/pending`, and the stretch row
-ab_spur_model waits for the model's command bench.
+ab_spur_model has no figure from a sign-off run yet.
 
 ## 6. Test mode
 
@@ -220,9 +220,30 @@ The OTA, CMFB and bias are simulated from their schematics with the core extract
 
 ![Figure 1: full-scale transfer at tt](curve_settling.png)
 
-The output spectrum of 1024 outputs at tt, the rejection against input frequency from 190 to
-310 MHz, and SFDR and SNDR against input amplitude come from the real-number model's sweeps.
-Those sweeps are not recorded yet, so the three curves are not drawn.
+Figures 2 to 4 come from the real-number model with the parameters of the block runs at tt,
+mismatch seed 1 of row ab_prediction (`runs/model_params_tt_s1.txt`, from `make model-params`),
+run by `make model-spectrum`, `make model-rejection` and `make model-linearity`. The spectrum and
+the linearity keep the noise that the block runs give each output (276 uV rms), while the
+rejection takes the transfer alone.
+
+Figure 2 shows the spectrum of 1024 outputs of a 0 dBFS tone at 200.78125 MHz
+(`runs/model_spectrum.txt`, commit 17246ac). The SNDR is 50.7 dB. The A/B spur at 24.22 MHz is
+-65.5 dBc, and the largest spur is the tone at 25 MHz, -57.1 dBc, that the two sets' offsets
+(5.33 and 4.76 mV at this seed) leave.
+
+![Figure 2: output spectrum at tt](curve_spectrum.png)
+
+Figure 3 shows the rejection against input frequency on the 0.78125 MHz grid from 190.625 to
+309.375 MHz (`runs/model_rejection.txt`, commit 17246ac): 35.28 dB at 250.78125 MHz and
+38.14 dB at 300.78125 MHz.
+
+![Figure 3: rejection against input frequency at tt](curve_rejection.png)
+
+Figure 4 shows SFDR and SNDR of 64-output records against input amplitude
+(`runs/model_linearity.txt`, commit 17246ac). At 0 dBFS the SNDR is 51.8 dB and the SFDR
+57.2 dB; below that both fall with the amplitude, as noise sets them.
+
+![Figure 4: SFDR and SNDR against input amplitude at tt](curve_linearity.png)
 
 ## 8. Simulation views
 
