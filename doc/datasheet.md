@@ -208,6 +208,15 @@ On the extracted core at tt, over the eight mismatch seeds of row ab_prediction,
 operation gave A/B spurs of -59.3 to -55.9 dBc and the procedure predicted -58.9 to -55.5 dBc,
 within 0.011 to 0.586 dB (`make abtest CORNERS=tt`, `runs/abtest_tt.txt`, commit 628238d).
 
+The transistor transients carry no noise. On the real-number model with the noise that the block
+runs give each output (272 to 276 uV rms at tt), one pair of 32-output records is not enough:
+over the eight seeds and 100 parameter sets drawn from their spreads, the prediction missed
+3 dB on 12 of 108 sets, worst 5.5 dB (`make model-abtest NOISE=keep`,
+`runs/model_abtest_noise.txt`). A tester must therefore average GA and GB over several record
+pairs, whose noise falls with the square root of their number. Without noise, the procedure on
+the model predicts every one of the 108 spurs (-82.3 to -60.4 dBc) to within 1e-8 dB
+(`make model-abtest`, `runs/model_abtest.txt`).
+
 ## 7. Typical performance curves
 
 Each curve is drawn by `make curves` from a table recorded in `runs/`, and its title names the
