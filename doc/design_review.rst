@@ -64,13 +64,15 @@ table of results or in ``signoff/pending``.
      - major
      - Measured on the first circuit: about 14 CPU-minutes a record of 1.67 us, not 2. alias
        now runs in CI at its own truncation tolerance; abtest runs by a make target.
-     - The README's cost section; the CI wall time printed by ``.ci/run``.
+     - The README's cost section; the CI wall time printed by ``.ci/run``; the power bench
+       averages ten frames after start-up.
    * - F7
      - Each rejection allowance alone spent the whole margin.
      - minor
      - Joint allowances of 0.7 % and 4.5 ps (31 dB), 0.35 % and 2 ps (33 dB).
      - rejection_250 and rejection_300 in CI; the core bench prints each unit's weight and
-       instant; the model's tap printout is pending.
+       instant, and so does the model bench from its own block runs at every corner
+       (param_unitK_weight, param_unitK_instant_ps).
    * - F8
      - vld ended on the edge at which the reset starts.
      - minor
