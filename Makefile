@@ -2,12 +2,13 @@
 # Makefile : build, simulate and test the sampler
 # ==============================================================================
 
-COSIM   := build/rtl/fas_seq_cosim.vvp
-LAYOUT  := build/layout/fas_core.gds
-PDK_ROOT ?= /opt/pdk
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+COSIM     := build/rtl/fas_seq_cosim.vvp
+LAYOUT    := build/layout/fas_core.gds
+SEQ_CELLS := build/seq/fas_seq_cells.sp
+PDK_ROOT  ?= /opt/pdk
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout sim test abtest frame reset core_rc mismatch tolerance crossings clkin flow clean
+.PHONY: all rtl layout seq_cells sim test abtest frame reset core_rc mismatch tolerance crossings clkin flow clean
 
 all: rtl
 
@@ -16,6 +17,12 @@ rtl: $(COSIM)
 
 $(COSIM): rtl/fas_seq.sv rtl/fas_seq_cosim.sv tb/build_cosim.tcl
 	tclsh tb/build_cosim.tcl
+
+# ---- sequencer as the kit's standard cells, from the flow's synthesis --------------
+seq_cells: $(SEQ_CELLS)
+
+$(SEQ_CELLS): rtl/fas_seq.sv flow/config.mk flow/fas_seq.sdc scripts/seq_cells.tcl
+	tclsh scripts/seq_cells.tcl
 
 # ---- sampler core layout (Magic, the kit's device generators) --------------------
 layout: $(LAYOUT)
@@ -43,11 +50,11 @@ clkin:
 	tclsh scripts/clkin.tcl
 
 # ---- the whole circuit at typical -----------------------------------------------
-sim: rtl layout
+sim: rtl layout seq_cells
 	tclsh scripts/sim.tcl
 
 # ---- every test and the sign-off run ----------------------------------------------
-test: rtl layout
+test: rtl layout seq_cells
 	tclsh scripts/test.tcl
 
 # ---- long runs outside CI, recorded in runs/ (CORNERS=tt,ss SAMPLES=0 narrow them) ---------
