@@ -14,7 +14,7 @@ namespace eval fas_measure {
     namespace export read_wrdata crossings value_at sample_record pulses_before check_record \
         release_time after_time startup_time settled_start mean_over run_cost cost_lines \
         dft bin_power sndr_db sfdr_db complex_gain spur_dbc ab_spur_prediction \
-        prediction_error settling_time phase_margin noise_density
+        prediction_error settling_time phase_margin noise_density supply_power
 
     # frame timing
     variable period 5e-9
@@ -906,6 +906,47 @@ proc fas_measure::noise_density {density variances {band 25e6}} {
         if {$variance < 0} {error "noise_density: variance $variance V^2"}
     }
     expr {sqrt($density ** 2 + [::tcl::mathop::+ 0.0 {*}$variances] / $band) * 1e9}
+}
+
+# ---- supply power ----------------------------------------------------------------
+
+# Average power through a voltage source from start to end, in W: the mean of v x i,
+# trapezoids with the window's ends interpolated. ngspice counts a source's current
+# from its positive node through the source, so a supply (orientation supply)
+# delivers -v x i and a 0 V sense source in series with a load, positive node on
+# the supply side (orientation sense), passes +v x i. Either must be positive on
+# average: a negative mean is a wrong sign, never a small figure.
+proc fas_measure::supply_power {times voltages currents start end orientation} {
+    switch -- $orientation {
+        supply {set sign -1.0}
+        sense {set sign 1.0}
+        default {error "supply_power: orientation is supply or sense, not $orientation"}
+    }
+    require_waveform supply_power $times $voltages
+    require_waveform supply_power $times $currents
+    require_numbers supply_power [list $start $end]
+    set previous -Inf
+    set index 0
+    foreach time $times {
+        if {!($time > $previous)} {
+            error "supply_power: time [ns $time] at point $index does not follow [ns $previous]"
+        }
+        set previous $time
+        incr index
+    }
+    if {!($start >= [lindex $times 0] && $end <= [lindex $times end])} {
+        error "supply_power: window [ns $start] .. [ns $end] outside the record\
+            [ns [lindex $times 0]] .. [ns [lindex $times end]]"
+    }
+    set products [lmap voltage $voltages current $currents {
+        expr {$sign * $voltage * $current}
+    }]
+    set power [mean_over $times $products $start $end]
+    if {!($power > 0)} {
+        error "supply_power: [format %.4g [expr {$power * 1e3}]] mW on average as a\
+            $orientation source: the current's sign or probe is wrong"
+    }
+    return $power
 }
 
 # ---- run cost ----------------------------------------------------------------
