@@ -18,10 +18,11 @@ rtl: $(COSIM)
 $(COSIM): rtl/fas_seq.sv rtl/fas_seq_cosim.sv tb/build_cosim.tcl
 	tclsh tb/build_cosim.tcl
 
-# ---- sequencer as the kit's standard cells, from the flow's synthesis --------------
+# ---- sequencer as the kit's standard cells, the flow's final netlist --------------
 seq_cells: $(SEQ_CELLS)
 
-$(SEQ_CELLS): rtl/fas_seq.sv flow/config.mk flow/fas_seq.sdc scripts/seq_cells.tcl
+$(SEQ_CELLS): rtl/fas_seq.sv flow/config.mk flow/fas_seq.sdc flow/tracks.tcl flow/fastroute.tcl \
+		flow/corners.tcl scripts/seq_cells.tcl
 	tclsh scripts/seq_cells.tcl
 
 # ---- sampler core layout (Magic, the kit's device generators) --------------------

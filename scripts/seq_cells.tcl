@@ -2,11 +2,11 @@
 # seq_cells.tcl : the sequencer as the kit's standard cells
 # ==========================================================================
 # Writes build/seq/fas_seq_cells.sp, the subcircuit fas_seq with the ports
-# of benches/fas_seq_rtl.sp, from the flow's own synthesis of rtl/fas_seq.sv.
+# of benches/fas_seq_rtl.sp, from the flow's final netlist of rtl/fas_seq.sv.
 
 namespace eval seq_cells {
     variable work build/seq
-    variable netlist build/seq/synth/results/ihp-sg13g2/fas_seq/base/1_2_yosys.v
+    variable netlist build/seq/flow/results/ihp-sg13g2/fas_seq/base/6_final.v
     variable target build/seq/fas_seq_cells.sp
 
     # write_spice's names of the RTL port bits, to the stand-in's pins in order
@@ -37,10 +37,13 @@ proc seq_cells::write_text {path text} {
     close $channel
 }
 
-# Run a command with its output in log, or raise an error naming the log.
+# Run a command under an hour's limit with its output in log, or raise an error
+# naming the log.
 proc seq_cells::run {what log args} {
-    if {[catch {exec {*}$args >& $log} message options]} {
-        error "$what stopped, exit [lindex [dict get $options -errorcode] end] ($log)"
+    if {[catch {exec timeout 3600 {*}$args >& $log} message options]} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {$code eq "124"} {error "$what ran past 3600 s ($log)"}
+        error "$what stopped, exit $code ($log)"
     }
 }
 
@@ -177,7 +180,7 @@ proc seq_cells::main {} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     cd $root
 
-    foreach tool {make yosys} {
+    foreach tool {make yosys openroad timeout} {
         if {[auto_execok $tool] eq ""} {error "$tool is not on the path"}
     }
     if {![info exists ::env(FLOW_HOME)] || ![file isfile $::env(FLOW_HOME)/Makefile]} {
@@ -188,12 +191,15 @@ proc seq_cells::main {} {
     set spice [file join $kit spice sg13g2_stdcell.spice]
     set verilog [file join $kit verilog sg13g2_stdcell.v]
 
-    # the flow's synthesis step alone, in a fresh folder of its own
+    # The flow's synthesis leaves one inverter driving all 49 flop clocks, and
+    # the whole circuit stopped on it twice (design failure 29). The final
+    # netlist, with the clock tree, repair buffers and hold buffers, is the
+    # block that is drawn. Its own folder, since the flow bench clears build/flow.
     file delete -force $work
     file mkdir $work
-    puts "seq_cells: the flow's synthesis in $work/synth"
-    run synthesis [file join $work synth.log] make -C $::env(FLOW_HOME) \
-        DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=[file join $root $work synth] \
+    puts "seq_cells: ORFS to the final netlist in $work/flow"
+    run ORFS [file join $work flow.log] make -C $::env(FLOW_HOME) \
+        DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=[file join $root $work flow] \
         [file join $root $netlist]
 
     # kit cells that the netlist uses
@@ -221,7 +227,7 @@ proc seq_cells::main {} {
     set open [regexp -all {\mNOPEN} $body]
     set text [join [list \
         "* fas_seq_cells.sp : written by scripts/seq_cells.tcl; do not edit" \
-        "* rtl/fas_seq.sv through the flow's synthesis (flow/config.mk), [dict size $counts]\
+        "* rtl/fas_seq.sv through the flow (flow/config.mk) to 6_final.v, [dict size $counts]\
             kinds of the kit's cells, $transistors transistors, $open open outputs" \
         "" \
         ".subckt fas_seq $stand_in VDDD VSS" \
