@@ -31,7 +31,3 @@ RSN SINN INN 25
 * ---- sampler and its next stage ------------------------------------------------------
 XDUT VDDA VDDD 0 INP INN CLK RST_N TM0 TM1 IREF OUTP OUTN VLD fas_top
 XNEXT OUTP OUTN VLD CLK fas_next_stage
-
-.save v(outp) v(outn) v(clk) v(vld) v(rst_n) v(xdut.xa) v(xdut.xb)
-+ v(xdut.bp0) v(xdut.bp1) v(xdut.bp2) v(xdut.bp3) v(xdut.bp4) v(xdut.bp5) v(xdut.bp6) v(xdut.bp7)
-+ v(xnext.loadp) v(xnext.loadn) v(xnext.conn) v(xnext.hold) v(xdut.vcmi) v(xdut.vcmo)
