@@ -28,6 +28,8 @@ Each analog block is one hand-written SPICE subcircuit in `cells/`, with the rea
 sizes beside its devices. `cells/fas_top.sp` connects them, holds the reset short and the
 estimated loads of the wires between the blocks, and takes the sequencer as the subcircuit
 `fas_seq`, which the benches define as the RTL in ngspice's d_cosim (`benches/fas_seq_rtl.sp`).
+The power bench takes it as the kit's standard cells instead: the flow's final netlist of the
+same RTL, with its clock tree and buffers, written as SPICE (`make seq_cells`).
 The sampler core is also drawn: `layout/fas_core.tcl` places the kit's device generators in
 Magic, and every whole-circuit bench simulates the core extracted from that layout.
 
@@ -153,7 +155,7 @@ capacitances). Rows marked pending stand in `signoff/pending` with their reasons
 | cm_phase_margin | at least 60 deg | 108.19 deg | ss temp=-40 | met on the schematic |
 | replica_phase_margin | at least 60 deg | 88.932 deg | ff temp=-40 | met on the schematic |
 | noise | at most 60 nV/rtHz | 57.078 nV/rtHz | tt | met on the schematic |
-| power | at most 3.2 mW | - | - | pending: not measured |
+| power | at most 3.2 mW | 2.2202 mW | tt | met on the schematic (section 2.2) |
 | ab_prediction | at most 3 dB | - | - | pending: not measured |
 | model_agreement | at most 0.2 dB | - | - | pending: not measured |
 | logic_bench | at most 0 | 0 | tt | met |
@@ -200,6 +202,9 @@ only by two transistors on the bottom-plate gate's TRK paths, none on its sampli
   125 C, and the CMFB's switches miss their Ron budgets there as at ss.
 - conv and alias against reltol 1e-4 runs (`make tolerance`), section 2.1.
 
+The power row is not from that CI run, which had no power bench, but from its own run (section
+2.2).
+
 ab_prediction runs outside CI (section 2.1) and is met on the drawn core: with the row's eight
 mismatch seeds at tt (`make abtest CORNERS=tt`, `runs/abtest_tt.txt`, commit 628238d, whose
 circuit is the final one) the normal mode's A/B spur measured -59.3 to -55.9 dBc, the test modes
@@ -222,11 +227,18 @@ ngspice thread a run, with more runs than the 8 cores:
 | reset, tt | no | 2.31 us | 7 | 263,210 | 69,678 | 1,444 | 45.9 |
 | frame, ss and ff | no | 0.23 us | 7 | 24,165 to 25,791 | 6,573 to 6,741 | 150 to 159 | 42.3 to 45.2 |
 | conv at reltol 1e-4, tt | no | 1.67 us | 7 | 432,330 | 124,830 | 2,438 | 104.3 |
+| power, tt (3,059 MOS) | yes | 0.62 us | 7 | 83,759 | 19,913 | 3,919 | 413.3 |
 
 conv, alias and abtest have 419 MOS instances, reset, frame and the reltol 1e-4 run 403, from
 before the unit drivers' clear (the drawn core has 90). The CPU seconds are the
 ngspice process's own, taken with more runs than cores, so they read high against a quiet
 machine; the first row's is from one run on this machine type.
+
+The power row is the run of section 2.2, made beside up to five other ngspice runs. Its
+2,640 sequencer transistors make its every iteration about seven times conv's, while its
+135,000 iterations per microsecond are near conv's 113,000 to 121,000, so its one run takes
+about an hour of one core. `make test` also runs ORFS to the sequencer's final netlist before
+the sign-off runs, which took 442 s of wall time. CI with the power bench has not been timed.
 
 The first circuit that converted cost 45.6 M device evaluations per microsecond (conv at tt:
 209,724 iterations, 55,951 time points, 362 MOS, 1.67 us); the plan's budget is 15 M. conv costs
@@ -248,6 +260,34 @@ with only listed rows open (power, ab_prediction and model_agreement), and that 
 ends SIGNOFF PASS. That is past the 60 minutes that the cost work aimed at: the flow bench (about
 5 minutes of one core) and the set-B capacitor fault, whose sfdr row takes three conv runs (the
 faults check took 829 s), came after the 2,828 s run of commit b99a86e.
+
+### 2.2 Power
+
+The power bench (`benches/power.sp`) runs the whole circuit from power-up at tt, converting the
+200.78125 MHz tone at 0.4 Vpp in normal mode, with the sequencer as the kit's standard cells:
+the flow's final netlist, written as SPICE by `make seq_cells`, with its own 0 V source on its
+supply. It averages each source's power from 220 to 620 ns, ten frames that start 200 ns after
+the reset release, where the start-up row has the circuit settled. The post script refuses a
+window in which a unit falls other than once a frame or an output comes from units that did not
+fully track, so the figure is that of a converting sampler. The rig draws the 10 uA reference
+from VDDA, and VDDA's figure includes it.
+
+The following table gives the figures of `signoff sim signoff/sampler.toml power --corner tt` on
+commit 56d550d (19 outputs checked in the window), beside the plan's budgets.
+
+| supply | power | plan's budget |
+|---|---|---|
+| VDDA: OTA and bias | 1.2580 mW | 1.25 mW |
+| VDDD: clocks, drivers, bootstraps and sequencer | 0.9622 mW | 1.0 mW |
+| the sequencer alone (within VDDD) | 0.5287 mW | 0.4 mW |
+| total (row power) | 2.2202 mW | 3.2 mW |
+
+The sequencer takes 0.13 mW more than its budget, and the rest of VDDD 0.17 mW less. Its final
+netlist holds 2,640 transistors: 49 flops, a clock tree of nine sg13g2_buf_4 with seven dummy
+leaf inverters, a clock inverter for each flop, and the flow's repair and hold buffers. The
+synthesised netlist, with one inverter on all 49 flop clocks, stopped the simulation at its
+clock edges (design failure 29). An ngspice run of the same circuit with a 1 Tohm shunt on every
+node gave the same four figures.
 
 ## 3. Operation and interfaces
 
@@ -292,6 +332,9 @@ make sim     # the whole circuit from power-up at typical, the sequencer RTL in 
 make test    # tcltests, own tests, then `signoff run` on each configuration in signoff/, then signoff/pending
 ```
 
+Both first build the sequencer's d_cosim model, the drawn core and the sequencer as the kit's
+cells (`make seq_cells`, about 7 minutes).
+
 Other commands follow. The long runs outside CI, and `make clkin`, are recorded in `runs/` with
 the commit and the command that made them.
 
@@ -303,6 +346,7 @@ the commit and the command that made them.
 | `make mismatch` | ota_tran with ten mismatch samples at tt |
 | `make crossings` | each block's shortest bench at ff 125 C 1.08 V, ss with bcs passives and ff with wcs passives |
 | `make tolerance BENCH=conv CORNER=tt` | a whole-circuit bench at its own tolerances beside a reltol 1e-4 run |
+| `make seq_cells` | the sequencer as the kit's standard cells for the power bench: ORFS to the final netlist in `build/seq/flow`, then yosys' write_spice into `build/seq/fas_seq_cells.sp` |
 | `make layout`, `make doc/fas_core_layout.png` | the drawn core's GDS, and its picture |
 | `make flow`, `make doc/fas_seq_layout.png` | the sequencer through ORFS at 200 MHz and its DRC, as the bench flow does in CI, and the layout's picture (section 1.2) |
 | `make clkin` | fas_clkin's CLKD and CLKI edges at ss and ff, -40 and 125 C, for the sequencer's SDC |

@@ -109,7 +109,7 @@ figure comes from the sign-off run of `.ci/run` on commit b2c7c12.
 | cm_phase_margin | at least 60 deg | 108.19 deg | ss, -40 C | schematic |
 | replica_phase_margin | at least 60 deg | 88.932 deg | ff, -40 C | schematic |
 | noise | at most 60 nV/rtHz | 57.078 nV/rtHz | tt | schematic with the extracted core's capacitances |
-| power | at most 3.2 mW | not measured | | |
+| power | at most 3.2 mW | 2.2202 mW | tt | extracted core, sequencer as the final netlist of kit cells, `signoff sim` on commit 56d550d |
 | ab_prediction | at most 3 dB | 0.586 dB | tt seed 6 | extracted core, `runs/abtest_tt.txt` (commit 628238d) |
 | model_agreement | at most 0.2 dB | not measured | | |
 | logic_bench | 0 failures | 0 | | RTL |

@@ -297,3 +297,20 @@ or GatPoly fill. Fix: the flow script runs the fuller deck sg13g2_maximal.lydrc 
 density rules (densityRules=false), as signoff's drc of a block does unless density is asked
 for, and it finds nothing. Density is left to the chip's own fill and DRC, at a top level that
 is not drawn yet.
+
+## 29. Whole circuit stopped at the synthesised sequencer's clock edges
+
+The power bench first took the sequencer as the flow's synthesised netlist (`1_2_yosys.v`, 187
+cells, 2,326 transistors). At tt it stopped at 83.24 ns with "timestep too small", 0.7 ns after
+the falling clock edge at 82.5 ns, and ngspice named no cause. At that point the clock net of
+all 49 flops, which synthesis leaves on one sg13g2_inv_1, was halfway through its rise at
+0.67 V, and the internal clock inverters of every flop were switching together. A 1 Tohm shunt
+on every node (rshunt) carried the run past that edge, but it stopped the same way at
+238.30 ns, 0.8 ns after the edge at 237.5 ns. reltol 1e-4 passed the first edge in a 90 ns run
+at twice the iterations (21,819 against 11,011 with the shunt), which would make the bench
+close to two CPU-hours. The simulator's trouble was not traced further. The synthesised netlist
+is not the drawn block either: the flow builds a clock tree (a root and eight leaf
+sg13g2_buf_4), gives each flop its own clock inverter, and adds repair and hold buffers. Fix:
+`make seq_cells` runs ORFS to the final netlist (`6_final.v`, 2,640 transistors, the tree's
+seven dummy leaf inverters left open as drawn). It ran through the whole 620 ns with the shunt
+and without it, with the same figures, and the bench keeps no shunt.
