@@ -2,12 +2,13 @@
 # Makefile : build, simulate and test the sampler
 # ==============================================================================
 
-COSIM   := build/rtl/fas_seq_cosim.vvp
-LAYOUT  := build/layout/fas_core.gds
-PDK_ROOT ?= /opt/pdk
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+COSIM     := build/rtl/fas_seq_cosim.vvp
+LAYOUT    := build/layout/fas_core.gds
+SEQ_CELLS := build/seq/fas_seq_cells.sp
+PDK_ROOT  ?= /opt/pdk
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout sim test abtest frame reset core_rc model-params model-fault mismatch tolerance crossings clkin flow clean \
+.PHONY: all rtl layout seq_cells sim test abtest frame reset core_rc power model-params model-fault mismatch tolerance crossings clkin flow clean \
         model model-rejection model-linearity model-spectrum model-abtest
 
 all: rtl
@@ -17,6 +18,13 @@ rtl: $(COSIM)
 
 $(COSIM): rtl/fas_seq.sv rtl/fas_seq_cosim.sv tb/build_cosim.tcl
 	tclsh tb/build_cosim.tcl
+
+# ---- sequencer as the kit's standard cells, the flow's final netlist --------------
+seq_cells: $(SEQ_CELLS)
+
+$(SEQ_CELLS): rtl/fas_seq.sv flow/config.mk flow/fas_seq.sdc flow/tracks.tcl flow/fastroute.tcl \
+		flow/corners.tcl scripts/seq_cells.tcl
+	tclsh scripts/seq_cells.tcl
 
 # ---- sampler core layout (Magic, the kit's device generators) --------------------
 layout: $(LAYOUT)
@@ -57,6 +65,10 @@ test: rtl layout
 # ---- long runs outside CI, recorded in runs/ (CORNERS=tt,ss SAMPLES=0 narrow them) ---------
 abtest frame reset core_rc: rtl layout
 	tclsh scripts/long.tcl $@ "$(CORNERS)" "$(SAMPLES)"
+
+# ---- power with the sequencer as the kit's cells, about an hour of one core --------------
+power: rtl layout seq_cells
+	tclsh scripts/long.tcl power tt
 
 # ---- the model's parameters from block runs, eight seeds at typical by default ---------
 model-params: rtl layout

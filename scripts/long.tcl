@@ -6,8 +6,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 lassign $argv bench corners samples
-if {$bench ni {abtest frame reset ota_tran core_rc model_blocks}} {
-    puts stderr "usage: tclsh scripts/long.tcl abtest|frame|reset|ota_tran|core_rc|model_blocks ?CORNER,CORNER? ?SAMPLES?"
+if {$bench ni {abtest frame reset ota_tran core_rc model_blocks power}} {
+    puts stderr "usage: tclsh scripts/long.tcl abtest|frame|reset|ota_tran|core_rc|model_blocks|power ?CORNER,CORNER? ?SAMPLES?"
     exit 2
 }
 # the frame run has no row to name its corners

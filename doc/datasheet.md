@@ -156,7 +156,7 @@ b2c7c12.
 | cm_phase_margin | at least 60 deg | 108.19 deg | ss, -40 C | schematic OTA, CMFB and bias, extracted core |
 | replica_phase_margin | at least 60 deg | 88.932 deg | ff, -40 C | schematic OTA, CMFB and bias, extracted core |
 | noise | at most 60 nV/rtHz | 57.078 nV/rtHz | tt | estimate from .noise of the schematic OTA, CMFB and bias with the extracted core, plus kT/C |
-| power | at most 3.2 mW | not measured | | |
+| power | at most 3.2 mW | 2.2202 mW | tt | schematic blocks, extracted core, the sequencer as the flow's final netlist in the kit's cells, `runs/power_tt.txt` (commit 56d550d), outside CI |
 | ab_prediction | at most 3 dB | 0.586 dB | tt seed 6 | schematic blocks, extracted core, `runs/abtest_tt.txt` (commit 628238d), outside CI |
 | model_agreement | at most 0.2 dB | not measured | | |
 | logic_bench | 0 failures | 0 | | RTL in Icarus |
