@@ -139,8 +139,10 @@ commit b2c7c12 (2026-12-21), printed by `tclsh scripts/results.tcl` from that ru
 startup, rejection_250, rejection_300, sfdr) simulates the core extracted from its layout with
 the other blocks from their schematics and the estimated wire loads between them; signoff's
 status column calls this "on the schematic" because seven of the eight blocks are. The OTA rows
-and noise simulate the OTA, CMFB and bias from their schematics (noise with the extracted core's
-capacitances). Rows marked pending stand in `signoff/pending` with their reasons.
+and noise simulate the OTA, CMFB and bias from their schematics with the core extracted.
+model_agreement compares the real-number model, on the parameters of the model bench's own
+block runs at each corner, with the passband gain of conv's record of the transistors made in
+the same bench (section 4). Rows marked pending stand in `signoff/pending` with their reasons.
 
 | row | limit | worst | corner | status |
 |---|---|---|---|---|
@@ -288,7 +290,7 @@ The sequencer takes 0.13 mW more than its budget, and the rest of VDDD 0.17 mW l
 netlist holds 2,640 transistors: 49 flops, a clock tree of nine sg13g2_buf_4 with seven dummy
 leaf inverters, a clock inverter for each flop, and the flow's repair and hold buffers. The
 synthesised netlist, with one inverter on all 49 flop clocks, stopped the simulation at its
-clock edges (design failure 29). An ngspice run of the same circuit with a 1 Tohm shunt on every
+clock edges (design failure 31). An ngspice run of the same circuit with a 1 Tohm shunt on every
 node gave the same four figures.
 
 ## 3. Operation and interfaces
@@ -423,6 +425,27 @@ block runs the procedure misses: a 32-output record leaves each set's gain about
 near the difference it measures, so the predictions err by up to 5.5 dB, 104 of the 108 of them
 high. A tester that must predict spurs near -65 dBc within 3 dB would average several records of
 each set. That run fails its target and stays listed in `signoff/pending`.
+
+### 4.3 The model bench
+
+The bench model (`scripts/model_bench.tcl`) makes the model's parameters at the corner it is
+given, from its own block runs through signoff's header and netlist, and then compares the model
+with the transistors. The following table lists the runs and what each gives.
+
+| run | deck | parameters |
+|---|---|---|
+| track | `benches/track.sp`: each unit's input switches close on a held +0.2 V input, one unit at a time, with its bottom-plate switch closed | unitK_tau_ps, the time constant of the dip of INP - INN, fitted from 50 % to 1 % of it |
+| units | `benches/core.sp`: single-unit transfers of the passband tone at 0 and 90 degrees and with no input | unitK_weight and unitK_instant_ps from the complex gain and tau; offset_a_mv and offset_b_mv, the mean held output of each set's runs with no input |
+| ota_zero, ota_small, ota_full | `benches/ota_tran.sp` with held steps of 0, 0.05 and 0.2 V | ota_tau_ns (fit from 20 % to 0.5 % of the small step), ota_slew_v_per_ns (the full step's largest slope), ota_gain_error (the full step's gain against the small one's) |
+| noise | `benches/noise.sp` | noise_uv, the input-referred density over 25 MHz times the passband gain |
+| record | `benches/conv.sp` with `benches/conv_post.tcl` | the transistors' passband gain (transistor_gain_db) |
+
+The model then runs on the parameters with noise_uv set to 0, and the bench prints its gain
+(model_gain_db), gain_err_db = |model_gain_db - transistor_gain_db| (row model_agreement) and
+ab_suppr_db (stretch row ab_spur_model). A failed simulation, a refused record or a missing
+parameter stops the bench with a non-zero exit. `make model-params` runs the same block runs
+alone (bench model_blocks of `benches/long.toml`), and `make model-fault` runs them and the model
+on a clean and a patched copy of the committed tree.
 
 ## 5. Commands
 
