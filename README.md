@@ -135,7 +135,7 @@ CLKI falls through half of VDDD at ss. The unit driver's own tests place TRK and
 
 The table gives each row of the specification with its worst figure over the corners and
 mismatch samples that the row names, from the sign-off run of `.ci/run` on a clean clone of
-commit b2c7c12 (2026-12-21), printed by `tclsh scripts/results.tcl` from that run. Every whole-circuit row (main_typical, main_corners,
+commit ee15452 (2026-12-21), printed by `tclsh scripts/results.tcl` from that run. Every whole-circuit row (main_typical, main_corners,
 startup, rejection_250, rejection_300, sfdr) simulates the core extracted from its layout with
 the other blocks from their schematics and the estimated wire loads between them; signoff's
 status column calls this "on the schematic" because seven of the eight blocks are. The OTA rows
@@ -158,8 +158,8 @@ the same bench (section 4). Rows marked pending stand in `signoff/pending` with 
 | replica_phase_margin | at least 60 deg | 88.932 deg | ff temp=-40 | met on the schematic |
 | noise | at most 60 nV/rtHz | 57.078 nV/rtHz | tt | met on the schematic |
 | power | at most 3.2 mW | 2.2202 mW | tt | met on the schematic, outside CI (section 2.2) |
-| ab_prediction | at most 3 dB | - | - | pending: not measured |
-| model_agreement | at most 0.2 dB | - | - | pending: not measured |
+| ab_prediction | at most 3 dB | 0.586 dB | tt seed 6 | met on the schematic, outside CI (`runs/abtest_tt.txt`) |
+| model_agreement | at most 0.2 dB | 0.1199 dB | ff | met on the schematic |
 | logic_bench | at most 0 | 0 | tt | met |
 | logic_reset | at most 0 | 0 | tt | met |
 | logic_route | at most 0 | 0 | tt | met |
@@ -167,7 +167,7 @@ the same bench (section 4). Rows marked pending stand in `signoff/pending` with 
 | logic_hold_slack | at least 0 ns | 0.119 ns | tt | met |
 | rejection_250_stretch | at least 33 dB | 34.104 dB | tt sample 1 | met on the schematic (stretch) |
 | rejection_300_stretch | at least 33 dB | 36.735 dB | ss sample 3 | met on the schematic (stretch) |
-| ab_spur_model | at least 60 dB | - | - | not measured (stretch) |
+| ab_spur_model | at least 60 dB | 64.550 dB | ff | met on the schematic (stretch) |
 
 At typical the whole circuit converts with 59.6 dB SNDR, 59.9 dB SFDR and -0.23 dB passband
 gain; at ss, -40 C, 1.08 V with 58.8 and 60.1 dB; at ff, 125 C, 1.32 V with 57.1 and 58.2 dB
@@ -446,6 +446,14 @@ ab_suppr_db (stretch row ab_spur_model). A failed simulation, a refused record o
 parameter stops the bench with a non-zero exit. `make model-params` runs the same block runs
 alone (bench model_blocks of `benches/long.toml`), and `make model-fault` runs them and the model
 on a clean and a patched copy of the committed tree.
+
+In the sign-off run of commit ee15452 the model's passband gain was -0.2926, -0.2747 and
+-0.4358 dB at tt, ss and ff against the transistors' -0.2296, -0.2130 and -0.3159 dB, so
+gain_err_db was 0.0630, 0.0617 and 0.1199 dB against 0.2 dB, and ab_suppr_db was 68.527,
+67.435 and 64.550 dB. The model reads low at every corner. It leaves out the coupling of the
+other set's right plates into SUM (design failure 25), which is one candidate for the
+difference; that was not traced. With the set-B capacitor fault the model's ab_suppr_db falls
+from 68.527 to 44.716 dB at tt (`make model-fault`, `runs/model_fault_setb_cap_small_tt.txt`).
 
 ## 5. Commands
 
