@@ -167,7 +167,7 @@ the same bench (section 4). Rows marked pending stand in `signoff/pending` with 
 | logic_hold_slack | at least 0 ns | 0.119 ns | tt | met |
 | rejection_250_stretch | at least 33 dB | 34.104 dB | tt sample 1 | met on the schematic (stretch) |
 | rejection_300_stretch | at least 33 dB | 36.735 dB | ss sample 3 | met on the schematic (stretch) |
-| ab_spur_model | at least 60 dB | 64.550 dB | ff | met on the schematic (stretch) |
+| ab_spur_model | at least 60 dB | 64.55 dB | ff | met on the schematic (stretch) |
 
 At typical the whole circuit converts with 59.6 dB SNDR, 59.9 dB SFDR and -0.23 dB passband
 gain; at ss, -40 C, 1.08 V with 58.8 and 60.1 dB; at ff, 125 C, 1.32 V with 57.1 and 58.2 dB
@@ -257,12 +257,14 @@ drivers' clear. abtest, whose spurs can lie near
 -80 dBc, keeps the default tolerance, and its eight runs would take CI past 60 minutes, so it
 stays in `benches/long.toml` with its recorded run.
 
-`.ci/run` on a clean clone of commit b2c7c12, with the lock beside it, passed in 3,680 s of wall
+`.ci/run` on a clean clone of commit ee15452, with the lock beside it, passed in 6,181 s of wall
 time on 8 cores, its four suites all passing. Its sign-off run of the sampler ends SIGNOFF OPEN
-with only listed rows open (power, ab_prediction and model_agreement), and that of fas_core
-ends SIGNOFF PASS. That is past the 60 minutes that the cost work aimed at: the flow bench (about
-5 minutes of one core) and the set-B capacitor fault, whose sfdr row takes three conv runs (the
-faults check took 829 s), came after the 2,828 s run of commit b99a86e.
+with only listed rows open (power and ab_prediction, both met by runs outside CI), and that of
+fas_core ends SIGNOFF PASS. The spec check took 4,289 s and the faults check 1,411 s. That is
+past the 60 minutes that the cost work aimed at: the model bench added three runs of about
+25 CPU-minutes each (its block runs and its own conv record), which start only when conv's
+runs end, and the set-B capacitor fault takes three conv runs after the rows. The run of
+b2c7c12, without the model bench, took 3,680 s.
 
 ### 2.2 Power
 

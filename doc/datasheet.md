@@ -167,7 +167,7 @@ ee15452.
 | core_rejection | at least 30 dB | 34.144 dB | tt sample 2 | extracted core with the schematic OTA, CMFB and bias (fas_core sign-off) |
 | rejection_250_stretch | at least 33 dB | 34.104 dB | tt sample 1 | schematic blocks, extracted core |
 | rejection_300_stretch | at least 33 dB | 36.735 dB | ss sample 3 | schematic blocks, extracted core |
-| ab_spur_model (stretch) | at least 60 dB | 64.550 dB | ff | model on the block runs of the extracted core |
+| ab_spur_model (stretch) | at least 60 dB | 64.55 dB | ff | model on the block runs of the extracted core |
 
 At 200.78125 MHz and 0 dBFS the passband gain is -0.23 dB at tt. The SNDR and SFDR are 59.6
 and 59.9 dB at tt, 58.8 and 60.1 dB at ss (-40 C, 1.08 V) and 57.1 and 58.2 dB at ff (125 C,
