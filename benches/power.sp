@@ -37,6 +37,9 @@ VTM1 TM1 0 0
 .tran 0.5n 620n uic
 
 .control
+* truncation tolerance 28 (XSPICE sets 7): an average of supply current, checked
+* against a run at 7 in runs/
+set xtrtol=28
 run
 rusage totiter tranpoints
 * ngspice's own timers read wall time; the CPU time is the process's own

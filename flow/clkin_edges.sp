@@ -1,3 +1,4 @@
+* clkin_edges: fas_clkin CLKD and CLKI edges for the SDC
 * ==========================================================================
 * clkin_edges.sp : CLKD and CLKI edges of fas_clkin for the SDC
 * ==========================================================================

@@ -33,6 +33,11 @@ foreach tool {tclsh ngspice iverilog signoff} {
     }
 }
 
+# ---- the sequencer as the kit's cells, for the power bench ---------------------------
+# ORFS takes minutes on one core, so it runs beside the suites up to the sampler's sign-off
+file mkdir build
+set seq_cells [open |[list make seq_cells >& build/seq_cells.log] r]
+
 # ---- measurement library -----------------------------------------------------------
 lassign [run tclsh tests/tcl/all.tcl] status output
 verdict measurements [expr {$status == 0}] ""
@@ -61,11 +66,17 @@ if {[llength $passes] + [llength $failures] == 0} {append text ", no case ran"}
 verdict own $ok $text
 
 # ---- sign-off, each configuration whole ------------------------------------------------
-# Half again as many runs as cores: alias's nine runs are the longest, and with
-# one a core the ninth would wait for a whole run to end
-set jobs [expr {[exec nproc] * 3 / 2}]
+# Twice as many runs as cores. Signoff starts runs in the order of the rows, and the
+# power run, the longest, comes after twelve runs of conv and alias and thirteen short
+# ones; with fewer slots it would start only when a conv run ends
+set jobs [expr {[exec nproc] * 2}]
 foreach config [lsort [glob signoff/*.toml]] {
     if {[string match *.limits.toml $config]} continue
+    if {[file tail $config] eq "sampler.toml"} {
+        set built [expr {![catch {close $seq_cells}]}]
+        set ok [expr {$built && [file exists build/seq/fas_seq_cells.sp] && [file size build/seq/fas_seq_cells.sp] > 0}]
+        verdict "sequencer cells" $ok [expr {$ok ? "" : ": see build/seq_cells.log"}]
+    }
     lassign [run signoff run $config -j $jobs] status output
     set last [lindex [split [string trim $output] \n] end]
     set ok [expr {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $last]}]

@@ -9,7 +9,7 @@ package provide fas_blocks 1.0
 
 namespace eval fas_blocks {
     namespace export command_deck check_log unit_parameters decay_tau peak_slope \
-        gain_error echoed write_params
+        gain_error echoed netlist_cells
 
     # lines of an ngspice log that void a run
     variable failure {^\s*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)|^\s*error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|failed!|no such vector|Unable to open|^Undefined parameter|Too (few|many) parameters for subcircuit}
@@ -50,6 +50,23 @@ proc fas_blocks::command_deck {path cells header netlist folder root {parameters
         incr count
     }
     return $text\n
+}
+
+# The project's cells whose subcircuits a netlist file defines, in its order: the
+# cells of the bench that signoff wrote it for.
+proc fas_blocks::netlist_cells {netlist root} {
+    if {![file isfile $netlist] || ![file readable $netlist]} {
+        error "netlist_cells: cannot read $netlist"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set cells {}
+    foreach {-> name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+        if {[file isfile [file join $root cells $name.sp]] && $name ni $cells} {lappend cells $name}
+    }
+    if {![llength $cells]} {error "netlist_cells: $netlist defines no cell of [file join $root cells]"}
+    return $cells
 }
 
 # Lines of a deck with its includes inlined; an included file's .end is dropped.
@@ -194,20 +211,4 @@ proc fas_blocks::gain_error {zero small full small_step full_step} {
         error "gain_error: steps $small_step and $full_step V, small output $small V"
     }
     expr {1 - (($full - $zero) / $full_step) / (($small - $zero) / $small_step)}
-}
-
-# ---- parameter file ---------------------------------------------------------------------
-
-# Write 'name = value' lines, values aligned, under a ruled banner.
-proc fas_blocks::write_params {path title parameters comments} {
-    set width [tcl::mathfunc::max {*}[lmap name [dict keys $parameters] {string length $name}]]
-    set rule [string repeat = 74]
-    set channel [open $path w]
-    puts $channel "# $rule\n# [file tail $path] : $title\n# $rule"
-    foreach line $comments {puts $channel "# $line"}
-    dict for {name value} $parameters {
-        fas_measure::require_numbers "write_params $name" [list $value]
-        puts $channel [format "%-*s = %.6g" $width $name $value]
-    }
-    close $channel
 }

@@ -98,8 +98,15 @@ proc fas_model::write_parameters {path values title {note {}}} {
     set text "$rule\n# [file tail $path] : $title\n$rule\n"
     foreach line $note {append text "# $line\n"}
     append text \n
+    foreach name [dict keys $values] {
+        if {$name ni [names]} {error "write_parameters: $name is not a model parameter"}
+    }
     foreach name [names] {
         if {![dict exists $values $name]} {error "write_parameters: no value of $name"}
+        set value [dict get $values $name]
+        if {[catch {expr {abs(0.0 + $value) < 1e300}} finite] || !$finite} {
+            error "write_parameters: $name is not a finite number: $value"
+        }
         append text [format "%-20s = %.10g\n" $name [dict get $values $name]]
     }
     set channel [open $path w]

@@ -1,3 +1,4 @@
+* cosim_smoke: sequencer RTL in d_cosim, reset and a few frames
 * ==========================================================================
 * cosim_smoke.sp : the sequencer RTL running in d_cosim
 * ==========================================================================

@@ -1,3 +1,4 @@
+* ron_bsw: bootstrapped switch on-resistance after enable
 * ==========================================================================
 * ron_bsw.sp : on-resistance of a bootstrapped switch, 2 ns after EN
 * ==========================================================================

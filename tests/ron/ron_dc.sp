@@ -1,3 +1,4 @@
+* ron_dc: switch device on-resistance at DC
 * ==========================================================================
 * ron_dc.sp : DC on-resistance of one switch device
 * ==========================================================================

@@ -198,4 +198,30 @@ test blocks-6.3 {a missing include fails} -setup {
     removeDirectory deck
 } -returnCodes error -match glob -result {*cannot read*}
 
+# ---- netlist_cells -------------------------------------------------------------
+
+set netlist [makeFile [join {
+    "* cells of a bench"
+    ".subckt fas_ota INP INN OUTP OUTN VCTRL VBP VBPC VBNC VBN VDDA VSS"
+    ".ends"
+    ".SUBCKT sg13g2_inv_1 A Y VDD VSS"
+    ".ends"
+    "  .subckt fas_core INP INN SUMP SUMN"
+    ".ends"
+    "* .subckt fas_bias in a comment"
+    ".subckt fas_ota INP INN OUTP OUTN VCTRL VBP VBPC VBNC VBN VDDA VSS"
+} \n] cells_netlist.spice]
+
+test blocks-9.1 {the project's cells of a netlist, in order, once each} -body {
+    fas_blocks::netlist_cells $netlist $root
+} -result {fas_ota fas_core}
+
+test blocks-9.2 {a netlist of kit cells alone fails} -body {
+    fas_blocks::netlist_cells [makeFile ".subckt sg13g2_inv_1 A Y VDD VSS\n.ends" kit_netlist.spice] $root
+} -returnCodes error -match glob -result {netlist_cells: *kit_netlist.spice defines no cell of *cells}
+
+test blocks-9.3 {no netlist file} -body {
+    fas_blocks::netlist_cells [file join [temporaryDirectory] none.spice] $root
+} -returnCodes error -match glob -result {netlist_cells: cannot read *none.spice}
+
 cleanupTests

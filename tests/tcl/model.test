@@ -163,6 +163,23 @@ test parameters-2.6 {no file} -body {
     fas_model::read_parameters [file join $folder none.txt]
 } -returnCodes error -match glob -result {read_parameters: cannot read *none.txt}
 
+test parameters-3.1 {the writer refuses a parameter left out} -body {
+    write_file_parameters [file join $folder short.txt] [dict remove $nominal ota_slew_v_per_ns]
+} -returnCodes error -result {write_parameters: no value of ota_slew_v_per_ns}
+
+test parameters-3.2 {the writer refuses a name the model does not read} -body {
+    write_file_parameters [file join $folder extra.txt] [dict merge $nominal {unit8_weight 0.24}]
+} -returnCodes error -result {write_parameters: unit8_weight is not a model parameter}
+
+test parameters-3.3 {the writer refuses a value that is not a finite number} -body {
+    set refused {}
+    foreach value {NaN Inf 0.8ns {}} {
+        catch {write_file_parameters [file join $folder bad.txt] [dict merge $nominal [list ota_tau_ns $value]]} message
+        lappend refused $message
+    }
+    set refused
+} -result {{write_parameters: ota_tau_ns is not a finite number: NaN} {write_parameters: ota_tau_ns is not a finite number: Inf} {write_parameters: ota_tau_ns is not a finite number: 0.8ns} {write_parameters: ota_tau_ns is not a finite number: }}
+
 # ---- the model's own reader stops the run ---------------------------------------------
 
 # Message of a run with a parameter file, or "ran".

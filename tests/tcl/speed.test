@@ -1,5 +1,5 @@
 # ==========================================================================
-# speed.test : a whole-circuit record of about 100k lines in a few seconds
+# speed.test : cost of reading and measuring a 100k-line record
 # ==========================================================================
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
@@ -9,17 +9,20 @@ set long [cases::data [cases::signals 34 0 {}] 14]
 set path [file join [temporaryDirectory] record_long.txt]
 cases::write $path [cases::wrdata $long paired]
 
-# Seconds that a script takes.
-proc seconds {script} {
-    set start [clock milliseconds]
+# Tcl commands that a script evaluates, a count that no machine or load changes.
+# Reading costs about 9 a line and measuring about 43. A loop that went over the
+# whole record once for each line would add about 100,000 a line.
+proc commands {script} {
+    set start [info cmdcount]
     uplevel 1 $script
-    expr {([clock milliseconds] - $start) / 1000.0}
+    expr {[info cmdcount] - $start}
 }
 
-test speed-1.1 {read 13 vectors of about 100k lines in under 5 s} -body {
-    set took [seconds {set data [read_wrdata $path $record_vectors]}]
-    puts "speed: read_wrdata [llength [dict get $data time]] lines, 26 columns: $took s"
-    list [expr {[llength [dict get $data time]] > 100000}] [expr {$took < 5}]
+test speed-1.1 {read 13 vectors of about 100k lines in under 20 commands a line} -body {
+    set count [commands {set data [read_wrdata $path $record_vectors]}]
+    set lines [llength [dict get $data time]]
+    puts "speed: read_wrdata $lines lines, 26 columns: $count commands"
+    list [expr {$lines > 100000}] [expr {$count < 20 * $lines}]
 } -result {1 1}
 
 test speed-1.2 {the file reads back as written} -body {
@@ -32,15 +35,15 @@ test speed-1.2 {the file reads back as written} -body {
     }]
 } -result {}
 
-test speed-1.3 {sample record, record checks and spectrum in under 5 s} -body {
-    set took [seconds {
+test speed-1.3 {sample record, record checks and spectrum in under 100 commands a line} -body {
+    set count [commands {
         set record [sample_record $data 1.2 64 2]
         check_record $data 1.2 $record
         set bins [dft [dict get $record samples]]
         set figures [list [sndr_db $bins 1] [sfdr_db $bins 1] [spur_dbc $bins 1 31]]
     }]
-    puts "speed: sample_record, check_record, dft and figures: $took s"
-    list [expr {$took < 5}] {*}$figures
+    puts "speed: sample_record, check_record, dft and figures: $count commands"
+    list [expr {$count < 100 * [llength [dict get $data time]]}] {*}$figures
 } -match within -result {1 60.0 60.0 -60.0 0.01}
 
 removeFile $path

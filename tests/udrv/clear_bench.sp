@@ -1,3 +1,4 @@
+* clear_bench: unit driver clearing its unit in test mode
 * ==========================================================================
 * clear_bench.sp : unit driver clearing its unit in test mode
 * ==========================================================================

@@ -1,3 +1,4 @@
+* clkin_delay: fas_clkin CLK to CLKI falling-edge delay
 * ==========================================================================
 * clkin_delay.sp : CLK to CLKI falling-edge delay of fas_clkin
 * ==========================================================================

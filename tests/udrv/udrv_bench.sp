@@ -1,3 +1,4 @@
+* udrv_bench: unit driver with late TRK and SMP edges
 * ==========================================================================
 * udrv_bench.sp : unit driver with late TRK and SMP edges
 * ==========================================================================

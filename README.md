@@ -297,37 +297,11 @@ node gave the same four figures.
 
 ## 3. Operation and interfaces
 
-One frame is eight CLK periods (40 ns, t = 0 at the rising edge where unit 0 samples). Unit k
-tracks for 1.5 periods and samples at the rising CLKI edge at k x 5 ns; set A (units 0 to 3)
-transfers from 17.5 to 32.5 ns and set B (units 4 to 7) from 37.5 to 52.5 ns, with a 5 ns
-reset before each transfer in which SUMP and SUMN go to VCMI and OUTP is shorted to OUTN.
-
-The pins of fas_top are listed in the following table.
-
-| pin | direction | description |
-|---|---|---|
-| VDDA, VDDD, VSS | supply | OTA and bias; clocks, drivers, bootstraps and logic; ground |
-| INP, INN | input | IF input, CM 0.25 V set by the driver, 0.4 Vpp differential full scale, 50 ohm differential source |
-| CLK | input | 200 MHz, 0 to VDDD |
-| RST_N | input | asynchronous assert, released synchronously; the first valid output follows a full frame, and outputs from 200 ns after the release lie within 0.4 mV of their settled values (row startup) |
-| TM1, TM0 | input | 00 normal, 01 set A alone, 10 set B alone, 11 both sets sample and none transfers |
-| IREF | input | 10 uA into the pin |
-| OUTP, OUTN | output | differential, CM 0.55 V, return-to-reset |
-| VLD | output | high for 5 ns around each valid output |
-
-The next stage takes the output at the rising CLK edge inside VLD. It must disconnect at that
-edge and reconnect when that CLK phase ends, at the start of the reset, so that it loads the
-output during the whole transfer; the benches switch their 0.3 pF loads this way
+The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions, the frame and
+its phases, the next stage's sampling rule, reset and start-up, and the test mode with the
+tester's procedure. The benches drive the sampler by those rules, and the next stage of
+every whole-circuit bench switches its 0.3 pF load as the datasheet asks
 (`benches/next_stage.sp`).
-
-Test mode: with the IF tone applied, the tester records 32 outputs of set A alone and 32 of set
-B alone, counting the CLK cycles N from the first output of A's record to the first of B's, takes
-each set's complex gain GA and GB from bin 1, turns GB back by the low IF's advance over
-N x 5 ns, and predicts the A/B spur at 24.21875 MHz as |GA - GB| / |GA + GB|. The idle set
-keeps sampling, so the input and the working set see the same switching as in normal mode. From
-its transfer window, where SUM is held in reset, until the second interval of their next track,
-its units keep their bottom-plate switches closed with the left plates on VCMI, so their right
-plates restart tracking from VCMI as they do after a transfer (design failure 25).
 
 ## 4. Real-number model
 
@@ -413,11 +387,11 @@ commit 17246ac gave the following figures.
 | `runs/model_abtest` | the tester procedure on the eight files and 100 drawn sets, no noise | measured spurs -82.3 to -60.4 dBc (-73.2 to -64.3 dBc on the eight files), 106 of 108 above -80 dBc; no miss, worst error 6.8e-9 dB |
 | `runs/model_abtest_noise` | the same with the files' noise | 12 misses of 108, worst 5.5 dB; the eight files err by 0.96 to 2.76 dB |
 
-The tester procedure of section 3 runs on the model as the transistor bench runs it: the A/B
-bench's schedule (normal, TM = 01 at 1485 ns, TM = 10 at 2825 ns), 64 normal outputs from 220
-ns, 32 of each set alone from 60 ns after its change, GB turned back over the counted 268
-cycles. It runs for the eight files and for 100 sets drawn with a fixed seed from their spread
-(each parameter's mean and standard deviation over the eight), against the model's own
+The datasheet's tester procedure (its section 6) runs on the model as the transistor bench runs
+it: the A/B bench's schedule (normal, TM = 01 at 1485 ns, TM = 10 at 2825 ns), 64 normal outputs
+from 220 ns, 32 of each set alone from 60 ns after its change, GB turned back over the counted
+268 cycles. It runs for the eight files and for 100 sets drawn with a fixed seed from their
+spread (each parameter's mean and standard deviation over the eight), against the model's own
 normal-mode spur, and fails on any prediction more than 3 dB off where that spur exceeds -80
 dBc. The model has no coupling between the sets, so without noise the test modes see exactly the
 gains of normal operation and the prediction matches to the DFT's rounding. What that run checks
