@@ -36,7 +36,8 @@ foreach tool {tclsh ngspice iverilog signoff} {
 # ---- the sequencer as the kit's cells, for the power bench ---------------------------
 # ORFS takes minutes on one core, so it runs beside the suites up to the sampler's sign-off
 file mkdir build
-set seq_cells [open |[list make seq_cells >& build/seq_cells.log] r]
+file delete build/seq_cells.status
+exec sh -c {make seq_cells > build/seq_cells.log 2>&1; echo $? > build/seq_cells.status} &
 
 # ---- measurement library -----------------------------------------------------------
 lassign [run tclsh tests/tcl/all.tcl] status output
@@ -73,9 +74,17 @@ set jobs [expr {[exec nproc] * 2}]
 foreach config [lsort [glob signoff/*.toml]] {
     if {[string match *.limits.toml $config]} continue
     if {[file tail $config] eq "sampler.toml"} {
-        set built [expr {![catch {close $seq_cells}]}]
-        set ok [expr {$built && [file exists build/seq/fas_seq_cells.sp] && [file size build/seq/fas_seq_cells.sp] > 0}]
-        verdict "sequencer cells" $ok [expr {$ok ? "" : ": see build/seq_cells.log"}]
+        # at most two hours; a build still running then fails the suite
+        for {set polls 0} {$polls < 7200} {incr polls} {
+            if {[file exists build/seq_cells.status] && [file size build/seq_cells.status] > 0} break
+            after 1000
+        }
+        set status "not finished"
+        if {[file exists build/seq_cells.status]} {
+            set status [string trim [read [set file [open build/seq_cells.status]]][close $file]]
+        }
+        set ok [expr {$status eq "0" && [file exists build/seq/fas_seq_cells.sp] && [file size build/seq/fas_seq_cells.sp] > 0}]
+        verdict "sequencer cells" $ok [expr {$ok ? "" : ": make seq_cells status $status, see build/seq_cells.log"}]
     }
     lassign [run signoff run $config -j $jobs] status output
     set last [lindex [split [string trim $output] \n] end]
