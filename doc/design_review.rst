@@ -63,7 +63,7 @@ table of results or in ``signoff/pending``.
      - The CI time was under-counted.
      - major
      - Measured on the first circuit: about 14 CPU-minutes a record of 1.67 us, not 2. alias
-       now runs in CI at its own truncation tolerance; abtest runs by a make target.
+       and power run in CI at their own truncation tolerance; abtest runs by a make target.
      - The README's cost section; the CI wall time printed by ``.ci/run``; the power bench
        averages ten frames after start-up.
    * - F7
@@ -166,12 +166,14 @@ table of results or in ``signoff/pending``.
      - The cost budget asked for fewer transistors than the functions need.
      - major
      - The lever is points per edge and tolerances where the figures hold: alias runs at
-       truncation tolerance 28 against XSPICE's 7, checked against a reltol 1e-4 run; conv and
-       abtest keep 7; the drawn core has one or two fingers a device. The 15 M budget is not
+       truncation tolerance 28 against XSPICE's 7, checked against a reltol 1e-4 run, and power
+       at 28, checked against a run at 7; conv and abtest keep 7; the drawn core has one or two
+       fingers a device. The 15 M budget is not
        met (design failure 22), and abtest runs outside CI, with ab_prediction pending.
      - Each whole-circuit bench prints its iterations, time points, MOS count, CPU seconds and
        device evaluations per microsecond; the README's cost section; ``make tolerance``
-       (conv and alias at tt against reltol 1e-4, recorded in ``runs/``).
+       (conv and alias at tt against reltol 1e-4, recorded in ``runs/``); power at 28 against 7
+       (``runs/tolerance_power_tt.txt``).
    * - R11
      - A tap-weight-only core row passes cores that fail rejection.
      - minor

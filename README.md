@@ -135,7 +135,8 @@ CLKI falls through half of VDDD at ss. The unit driver's own tests place TRK and
 
 The table gives each row of the specification with its worst figure over the corners and
 mismatch samples that the row names, from the sign-off run of `.ci/run` on a clean clone of
-commit ee15452 (2026-12-21), printed by `tclsh scripts/results.tcl` from that run. Every whole-circuit row (main_typical, main_corners,
+commit 8ed9d07 (2026-12-22), printed by `tclsh scripts/results.tcl` from that run. Every
+whole-circuit row (main_typical, main_corners,
 startup, rejection_250, rejection_300, sfdr) simulates the core extracted from its layout with
 the other blocks from their schematics and the estimated wire loads between them; signoff's
 status column calls this "on the schematic" because seven of the eight blocks are. The OTA rows
@@ -157,7 +158,7 @@ the same bench (section 4). Rows marked pending stand in `signoff/pending` with 
 | cm_phase_margin | at least 60 deg | 108.19 deg | ss temp=-40 | met on the schematic |
 | replica_phase_margin | at least 60 deg | 88.932 deg | ff temp=-40 | met on the schematic |
 | noise | at most 60 nV/rtHz | 57.078 nV/rtHz | tt | met on the schematic |
-| power | at most 3.2 mW | 2.2202 mW | tt | met on the schematic, outside CI (section 2.2) |
+| power | at most 3.2 mW | 2.2176 mW | tt | met on the schematic (section 2.2) |
 | ab_prediction | at most 3 dB | 0.586 dB | tt seed 6 | met on the schematic, outside CI (`runs/abtest_tt.txt`) |
 | model_agreement | at most 0.2 dB | 0.1199 dB | ff | met on the schematic |
 | logic_bench | at most 0 | 0 | tt | met |
@@ -167,7 +168,7 @@ the same bench (section 4). Rows marked pending stand in `signoff/pending` with 
 | logic_hold_slack | at least 0 ns | 0.119 ns | tt | met |
 | rejection_250_stretch | at least 33 dB | 34.104 dB | tt sample 1 | met on the schematic (stretch) |
 | rejection_300_stretch | at least 33 dB | 36.735 dB | ss sample 3 | met on the schematic (stretch) |
-| ab_spur_model | at least 60 dB | 64.55 dB | ff | met on the schematic (stretch) |
+| ab_spur_model | at least 60 dB | 64.549 dB | ff | met on the schematic (stretch) |
 
 At typical the whole circuit converts with 59.6 dB SNDR, 59.9 dB SFDR and -0.23 dB passband
 gain; at ss, -40 C, 1.08 V with 58.8 and 60.1 dB; at ff, 125 C, 1.32 V with 57.1 and 58.2 dB
@@ -204,8 +205,6 @@ only by two transistors on the bottom-plate gate's TRK paths, none on its sampli
   125 C, and the CMFB's switches miss their Ron budgets there as at ss.
 - conv and alias against reltol 1e-4 runs (`make tolerance`), section 2.1.
 
-The power row is not from that CI run but from its own run outside CI (section 2.2).
-
 ab_prediction runs outside CI (section 2.1) and is met on the drawn core: with the row's eight
 mismatch seeds at tt (`make abtest CORNERS=tt`, `runs/abtest_tt.txt`, commit 628238d, whose
 circuit is the final one) the normal mode's A/B spur measured -59.3 to -55.9 dBc, the test modes
@@ -215,33 +214,39 @@ the idle set's units were cleared in test mode (design failure 25) it erred by u
 ### 2.1 Simulation cost
 
 Every whole-circuit bench prints its Newton iterations, time points, MOS instances, CPU seconds
-and device evaluations (iterations times MOS instances) per simulated microsecond. conv and alias
-are from the sign-off run above (commit b2c7c12), the others from their records in `runs/`; one
-ngspice thread a run, with more runs than the 8 cores:
+and device evaluations (iterations times MOS instances) per simulated microsecond. conv, alias
+and power are from the sign-off run above (commit 8ed9d07), the others from their records in
+`runs/`; one ngspice thread a run, with more runs than the 8 cores:
 
 | bench | in CI | simulated | truncation tolerance | Newton iterations | time points | CPU s a run | M evaluations / us |
 |---|---|---|---|---|---|---|---|
 | conv, first circuit (362 MOS, schematic core) | yes | 1.67 us | 7 | 209,724 | 55,951 | 800 | 45.6 |
-| conv, tt, ss, ff | yes | 1.67 us | 7 | 188,472 to 202,119 | 50,242 to 51,831 | 1,077 to 1,178 | 47.3 to 50.7 |
-| alias, 3 corners x 3 samples | yes | 4.05 us | 28 | 276,206 to 294,903 | 63,348 to 67,618 | 1,599 to 1,700 | 28.6 to 30.5 |
+| conv, tt, ss, ff | yes | 1.67 us | 7 | 188,472 to 202,119 | 50,242 to 51,831 | 457 to 490 | 47.3 to 50.7 |
+| alias, 3 corners x 3 samples | yes | 4.05 us | 28 | 276,206 to 294,903 | 63,348 to 67,618 | 677 to 733 | 28.6 to 30.5 |
 | abtest, tt x 8 seeds | no | 4.2 us | 7 | 468,050 to 493,560 | 123,540 to 130,230 | 2,353 to 2,484 | 46.7 to 49.2 |
 | reset, tt | no | 2.31 us | 7 | 263,210 | 69,678 | 1,444 | 45.9 |
 | frame, ss and ff | no | 0.23 us | 7 | 24,165 to 25,791 | 6,573 to 6,741 | 150 to 159 | 42.3 to 45.2 |
 | conv at reltol 1e-4, tt | no | 1.67 us | 7 | 432,330 | 124,830 | 2,438 | 104.3 |
-| power, tt (3,059 MOS) | no | 0.62 us | 7 | 83,759 | 19,913 | 3,919 | 413.3 |
+| power, tt (3,059 MOS) | yes | 0.62 us | 28 | 55,310 | 10,255 | 1,217 | 272.9 |
+| power at XSPICE's tolerance, tt | no | 0.62 us | 7 | 83,759 | 19,913 | 3,919 | 413.3 |
 
 conv, alias and abtest have 419 MOS instances, reset, frame and the reltol 1e-4 run 403, from
-before the unit drivers' clear (the drawn core has 90). The CPU seconds are the
-ngspice process's own, taken with more runs than cores, so they read high against a quiet
-machine; the first row's is from one run on this machine type.
+before the unit drivers' clear (the drawn core has 90). The CPU seconds are the ngspice
+process's own, taken with more runs than cores. The machine of the sign-off run above was about
+2.4 times faster than the one that made the records in `runs/` (conv's same 188,472 to 202,119
+iterations took 1,077 to 1,178 s there), so CPU seconds compare only within one machine, while
+iterations and evaluations do not depend on it. The first row's is from one run alone on the
+slower machine.
 
-The power row is the run of section 2.2, made beside up to five other ngspice runs. Its
-2,640 sequencer transistors make its every iteration about seven times conv's, while its
-135,000 iterations per microsecond are near conv's 113,000 to 121,000, so its one run takes
-about an hour of one core. In CI it would start only when conv's or alias's first runs end, and
-its hour would come on top of theirs, so it runs outside CI by `make power` (which first runs
-ORFS to the sequencer's final netlist, 442 s of wall time) and stands in `signoff/pending` as met
-with its recorded run.
+The two power rows come from the bench of section 2.2, whose 2,640 sequencer transistors make
+every iteration about seven times conv's. At XSPICE's tolerance its 135,000 iterations per microsecond
+are near conv's 113,000 to 121,000, and its one run took about an hour of one core on the slower
+machine. At truncation tolerance 28, which the bench uses, it takes 34 % fewer iterations, and
+its four figures move by 0.3 % at most (`runs/tolerance_power_tt.txt`: 2.2176 mW in all against
+2.2202 mW), so it runs in CI. signoff starts runs in the order of the rows, and power's row
+comes after twelve conv and alias runs and thirteen short ones, so `scripts/test.tcl` gives
+signoff twice as many run slots as cores: the power run then starts beside conv and alias rather
+than after them.
 
 The first circuit that converted cost 45.6 M device evaluations per microsecond (conv at tt:
 209,724 iterations, 55,951 time points, 362 MOS, 1.67 us); the plan's budget is 15 M. conv costs
@@ -253,18 +258,18 @@ dB at 250.78125 MHz and 39.26 dB at 300.78125 MHz, against 34.69 and 38.27 dB, s
 and 0.99 dB high, far inside the rows' margins (worst 34.1 and 36.7 dB against 30). conv keeps
 7, and at tt read 59.55 dB SNDR, 59.73 dB SFDR and -0.229 dB gain against 59.60 dB, 59.73 dB
 and -0.232 dB at reltol 1e-4 (`runs/tolerance_conv_tt.txt`); both records are from before the
-drivers' clear. abtest, whose spurs can lie near
--80 dBc, keeps the default tolerance, and its eight runs would take CI past 60 minutes, so it
-stays in `benches/long.toml` with its recorded run.
+drivers' clear. abtest, whose spurs can lie near -80 dBc, keeps XSPICE's tolerance. Its eight runs,
+196 to 207 G device evaluations each, would add about four fifths to the whole-circuit runs of
+the sign-off run (conv, alias, power, the model bench's record and the fault's three conv runs,
+about 1,980 G), so it stays in `benches/long.toml` with its recorded run.
 
-`.ci/run` on a clean clone of commit ee15452, with the lock beside it, passed in 6,181 s of wall
-time on 8 cores, its four suites all passing. Its sign-off run of the sampler ends SIGNOFF OPEN
-with only listed rows open (power and ab_prediction, both met by runs outside CI), and that of
-fas_core ends SIGNOFF PASS. The spec check took 4,289 s and the faults check 1,411 s. That is
-past the 60 minutes that the cost work aimed at: the model bench added three runs of about
-25 CPU-minutes each (its block runs and its own conv record), which start only when conv's
-runs end, and the set-B capacitor fault takes three conv runs after the rows. The run of
-b2c7c12, without the model bench, took 3,680 s.
+`.ci/run` on a clean clone of commit 8ed9d07, with the lock beside it, passed in 2,657 s of wall
+time on 8 cores, its five suites all passing. Its sign-off run of the sampler ends SIGNOFF OPEN
+with only ab_prediction open, which is listed in `signoff/pending` and met by its run outside
+CI, and that of fas_core ends SIGNOFF PASS. The spec check took 1,901 s and the faults check 559
+s. The power run was the last of the rows to end: it started beside conv and alias and ran alone
+for its last minutes. The run of ee15452, without the power bench, took 6,181 s on
+the slower machine.
 
 ### 2.2 Power
 
@@ -277,16 +282,17 @@ window in which a unit falls other than once a frame or an output comes from uni
 fully track, so the figure is that of a converting sampler. The rig draws the 10 uA reference
 from VDDA, and VDDA's figure includes it.
 
-The following table gives the figures of `signoff sim signoff/sampler.toml power --corner tt` on
-commit 56d550d (19 outputs checked in the window, `runs/power_tt.txt`), beside the plan's
-budgets. The bench is the same in `benches/long.toml`, which `make power` runs.
+The following table gives the figures of the sign-off run of commit 8ed9d07 (19 outputs checked
+in the window), beside the plan's budgets. The bench runs at truncation tolerance 28; the same
+bench at XSPICE's 7 (commit 56d550d, `runs/power_tt.txt`) gave 1.2580, 0.9622, 0.5287 and
+2.2202 mW. `make power` runs it alone and records it in `runs/`.
 
 | supply | power | plan's budget |
 |---|---|---|
-| VDDA: OTA and bias | 1.2580 mW | 1.25 mW |
-| VDDD: clocks, drivers, bootstraps and sequencer | 0.9622 mW | 1.0 mW |
-| the sequencer alone (within VDDD) | 0.5287 mW | 0.4 mW |
-| total (row power) | 2.2202 mW | 3.2 mW |
+| VDDA: OTA and bias | 1.2581 mW | 1.25 mW |
+| VDDD: clocks, drivers, bootstraps and sequencer | 0.9594 mW | 1.0 mW |
+| the sequencer alone (within VDDD) | 0.5276 mW | 0.4 mW |
+| total (row power) | 2.2176 mW | 3.2 mW |
 
 The sequencer takes 0.13 mW more than its budget, and the rest of VDDD 0.17 mW less. Its final
 netlist holds 2,640 transistors: 49 flops, a clock tree of nine sg13g2_buf_4 with seven dummy
@@ -423,13 +429,15 @@ parameter stops the bench with a non-zero exit. `make model-params` runs the sam
 alone (bench model_blocks of `benches/long.toml`), and `make model-fault` runs them and the model
 on a clean and a patched copy of the committed tree.
 
-In the sign-off run of commit ee15452 the model's passband gain was -0.2926, -0.2747 and
--0.4358 dB at tt, ss and ff against the transistors' -0.2296, -0.2130 and -0.3159 dB, so
-gain_err_db was 0.0630, 0.0617 and 0.1199 dB against 0.2 dB, and ab_suppr_db was 68.527,
-67.435 and 64.550 dB. The model reads low at every corner. It leaves out the coupling of the
-other set's right plates into SUM (design failure 25), which is one candidate for the
-difference; that was not traced. With the set-B capacitor fault the model's ab_suppr_db falls
-from 68.527 to 44.716 dB at tt (`make model-fault`, `runs/model_fault_setb_cap_small_tt.txt`).
+In the sign-off run of commit 8ed9d07 the model's passband gain was -0.2926, -0.2747 and -0.4358
+dB at tt, ss and ff against the transistors' -0.2296, -0.2130 and -0.3159 dB, so gain_err_db was
+0.0630, 0.0617 and 0.1199 dB against 0.2 dB, and ab_suppr_db was 68.524, 67.407 and 64.549 dB.
+The parameter file now holds ten significant digits where it held six, which moved ab_suppr_db
+by up to 0.03 dB from the run of ee15452. The model reads low at every corner. It leaves out the
+coupling of the other set's right plates into SUM (design failure 25), which is one candidate
+for the difference; that was not traced. With the set-B capacitor fault the model's ab_suppr_db
+falls from 68.527 to 44.716 dB at tt (`make model-fault`,
+`runs/model_fault_setb_cap_small_tt.txt`, commit 3c94101, parameters of six digits).
 
 ## 5. Commands
 
@@ -463,7 +471,7 @@ run's parameter file as `runs/model_params_CORNER_sN.txt`.
 | `make layout`, `make doc/fas_core_layout.png` | the drawn core's GDS, and its picture, plotted by Magic (`layout/fas_core_picture.tcl`) on a virtual X display and converted by netpbm |
 | `make settling` | ota_tran once at tt, 27 C, with the OTA, CMFB and bias from their schematics and the core extracted, recorded as the differential output every 0.1 ns from the transfer edge to 14 ns after it (`runs/settling_tt.txt`) |
 | `make curves` | the datasheet's curves (`doc/curve_NAME.png`) from the tables in `runs/`, with gnuplot |
-| `make power` | the power bench at tt, with the sequencer as the kit's cells (`make seq_cells` first), outside CI for its hour of one core (`runs/power_tt.txt`) |
+| `make power` | the power bench at tt, with the sequencer as the kit's cells (`make seq_cells` first), as CI runs it (`runs/power_tt.txt`) |
 | `make flow`, `make doc/fas_seq_layout.png` | the sequencer through ORFS at 200 MHz and its DRC, as the bench flow does in CI, and the layout's picture (section 1.2) |
 | `make clkin` | fas_clkin's CLKD and CLKI edges at ss and ff, -40 and 125 C, for the sequencer's SDC |
 | `make model PARAMETERS=FILE` | the model's figures for a parameter file (default `tests/cases/model_nominal.txt`) |
@@ -511,7 +519,9 @@ following table.
 
 `make test` runs `scripts/test.tcl`: the tcltests of the measurement libraries (`tclsh
 tests/tcl/all.tcl`), the own tests (`tclsh tests/run_own.tcl`), `signoff run` on each
-configuration in `signoff/`, and then prints `signoff/pending`. In that file a NAME:CHECK:ITEM
+configuration in `signoff/`, and then prints `signoff/pending`. It builds the sequencer's cells
+for the power bench (`make seq_cells`) beside the tests that come before the sampler's sign-off
+run, which waits for them. In that file a NAME:CHECK:ITEM
 row is signoff's open item, a bare word is a part not built yet, and own:CASE is an own test's
 listed miss. An own test that fails is a listed miss when its row is there; any other failure,
 and a listed case that passes, fails the suite. The tcltests fail on a failed or skipped test or
@@ -532,6 +542,8 @@ described in the following table.
 | conv | bench of `signoff/sampler.toml` | the whole circuit from power-up at 200.78125 MHz and 0 dBFS: start-up, then SNDR, SFDR and gain of 64 outputs from the first settled one |
 | alias | bench | the whole circuit with three coherent 64-output records at 200.78125, 250.78125 and 300.78125 MHz in one run, from the first output 200 ns after the release |
 | abtest | bench of `benches/long.toml` | the whole circuit: 64 outputs in normal mode from 200 ns after the release, then 32 of set A alone and 32 of set B alone, each mode change between VLD pulses, and the tester's prediction |
+| power | bench of `signoff/sampler.toml` | the whole circuit from power-up at tt with the sequencer as the kit's cells (`make seq_cells`), average power of each supply and of the sequencer over ten frames from 200 ns after the release; the post script refuses a window that is not converting |
+| model | `tclsh scripts/model_bench.tcl` (bench model) | block runs for the model's parameters, conv's record of the transistors, the model on those parameters (section 4.3) |
 | ota_tran, ota_ac, noise | benches | set A's full-scale transfer from the reset state, the loop gains of the transfer configuration, and its .noise with kT/C |
 | core | bench of `signoff/fas_core.toml` | each unit alone, with the passband and folding tones at 0 and 90 degrees and with no input |
 | seq | `tclsh tb/run_seq.tcl` (bench seq) | `tb/fas_seq_tb.sv`: a reference model built from the history of the pins (each falling edge numbered, the pins sampled there, whether the sequencer runs, its frame position and the accepted mode) predicts every output, compared 1 ns after every falling edge and PRESET also 0.1 ns after every fall of RST_N; each VLD is checked against the sequencer's own TRK record (every unit of the set tracked two whole intervals of the set's life under one mode, with no reset), and each idle window must clear exactly its set's units until the second interval of their next track; prints the mismatches, then failures = N |

@@ -141,7 +141,7 @@ The following table gives every row of the specification with its worst figure o
 corners and mismatch samples that the row names. Whole-circuit, OTA and noise figures simulate
 the core extracted from its layout (capacitance only) with the other blocks from their
 schematics. Unless named, each figure comes from the sign-off run of `.ci/run` on commit
-ee15452.
+8ed9d07.
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
@@ -156,7 +156,7 @@ ee15452.
 | cm_phase_margin | at least 60 deg | 108.19 deg | ss, -40 C | schematic OTA, CMFB and bias, extracted core |
 | replica_phase_margin | at least 60 deg | 88.932 deg | ff, -40 C | schematic OTA, CMFB and bias, extracted core |
 | noise | at most 60 nV/rtHz | 57.078 nV/rtHz | tt | estimate from .noise of the schematic OTA, CMFB and bias with the extracted core, plus kT/C |
-| power | at most 3.2 mW | 2.2202 mW | tt | schematic blocks, extracted core, the sequencer as the flow's final netlist in the kit's cells, `runs/power_tt.txt` (commit 56d550d), outside CI |
+| power | at most 3.2 mW | 2.2176 mW | tt | schematic blocks, extracted core, the sequencer as the flow's final netlist in the kit's cells |
 | ab_prediction | at most 3 dB | 0.586 dB | tt seed 6 | schematic blocks, extracted core, `runs/abtest_tt.txt` (commit 628238d), outside CI |
 | model_agreement | at most 0.2 dB | 0.1199 dB | ff | model on its block runs against the transistors' record, extracted core |
 | logic_bench | 0 failures | 0 | | RTL in Icarus |
@@ -167,16 +167,17 @@ ee15452.
 | core_rejection | at least 30 dB | 34.144 dB | tt sample 2 | extracted core with the schematic OTA, CMFB and bias (fas_core sign-off) |
 | rejection_250_stretch | at least 33 dB | 34.104 dB | tt sample 1 | schematic blocks, extracted core |
 | rejection_300_stretch | at least 33 dB | 36.735 dB | ss sample 3 | schematic blocks, extracted core |
-| ab_spur_model (stretch) | at least 60 dB | 64.55 dB | ff | model on the block runs of the extracted core |
+| ab_spur_model (stretch) | at least 60 dB | 64.549 dB | ff | model on the block runs of the extracted core |
 
-At 200.78125 MHz and 0 dBFS the passband gain is -0.23 dB at tt. The SNDR and SFDR are 59.6
-and 59.9 dB at tt, 58.8 and 60.1 dB at ss (-40 C, 1.08 V) and 57.1 and 58.2 dB at ff (125 C,
-1.32 V). The largest spur at every corner is the A/B spur at 24.22 MHz, -59.9 dBc at tt. The
-means of VCMI and VCMO over the record are 249.9 and 548.6 mV at tt. The rows power and
-ab_prediction are met by runs outside CI and listed in `signoff/pending` for that reason. The
-model's passband gain lies 0.0630, 0.0617 and 0.1199 dB from the transistors' at tt, ss
-and ff (model -0.2926, -0.2747 and -0.4358 dB against -0.2296, -0.2130 and -0.3159 dB), and its A/B spur with the
-block runs' nominal parameters is 68.5, 67.4 and 64.5 dB below the carrier.
+At 200.78125 MHz and 0 dBFS the passband gain is -0.23 dB at tt. The SNDR and SFDR are 59.6 and
+59.9 dB at tt, 58.8 and 60.1 dB at ss (-40 C, 1.08 V) and 57.1 and 58.2 dB at ff (125 C, 1.32
+V). The largest spur at every corner is the A/B spur at 24.22 MHz, -59.9 dBc at tt. The means of
+VCMI and VCMO over the record are 249.9 and 548.6 mV at tt. The power of 2.2176 mW divides into
+1.2581 mW from VDDA and 0.9594 mW from VDDD, of which the sequencer takes 0.5276 mW. The row
+ab_prediction is met by its run outside CI and listed in `signoff/pending` for that reason. The
+model's passband gain lies 0.0630, 0.0617 and 0.1199 dB from the transistors' at tt, ss and ff
+(model -0.2926, -0.2747 and -0.4358 dB against -0.2296, -0.2130 and -0.3159 dB), and its A/B
+spur with the block runs' nominal parameters is 68.5, 67.4 and 64.5 dB below the carrier.
 
 ## 6. Test mode
 
