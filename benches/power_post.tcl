@@ -1,8 +1,6 @@
 # ==========================================================================
 # power_post.tcl : average supply power of the power record
 # ==========================================================================
-# Run by signoff after benches/power.sp, from the project root, with
-# SIGNOFF_DIR and SIGNOFF_VDDD set. Any refusal or missing input exits non-zero.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]

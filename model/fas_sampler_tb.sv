@@ -1,9 +1,6 @@
 // ==========================================================================
 // fas_sampler_tb.sv : tone, clock and mode schedule for the model
 // ==========================================================================
-// Plusargs (times in ns): +parameters=FILE +record=FILE +stop_ns=T
-// +frequency_hz=F +amplitude_v=A +phase_deg=P, the tone A cos(2 pi F t + P)
-// +schedule=normal, or +schedule=abtest with +to_a_ns and +to_b_ns
 `timescale 1ns/1fs
 
 module fas_sampler_tb;

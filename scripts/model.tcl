@@ -1,10 +1,6 @@
 # ==========================================================================
 # model.tcl : the model's passband gain and A/B spur
 # ==========================================================================
-# tclsh scripts/model.tcl PARAMETERS ?FOLDER?
-# Runs the model on a full-scale 200.78125 MHz tone in normal mode and prints
-# the figures of its 64 outputs from 220 ns as 'name = value' lines. The run
-# is kept in FOLDER (default build/model/bench). Any failure exits non-zero.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]

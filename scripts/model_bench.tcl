@@ -1,8 +1,6 @@
 # ==========================================================================
 # model_bench.tcl : block runs, model parameters and model against transistors
 # ==========================================================================
-# tclsh scripts/model_bench.tcl ?blocks?, run by signoff as the command of bench
-# model (blocks: the bench model_blocks, parameters alone)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
@@ -11,6 +9,7 @@ package require fas_taps
 package require fas_blocks
 package require fas_model
 
+# argument blocks: the parameters alone, for the bench model_blocks
 set only_blocks [expr {[lindex $argv 0] eq "blocks"}]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDDD} {
     if {![info exists env($name)]} {

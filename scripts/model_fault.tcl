@@ -1,7 +1,6 @@
 # ==========================================================================
 # model_fault.tcl : a planted circuit fault seen through the model
 # ==========================================================================
-# tclsh scripts/model_fault.tcl ?PATCH? ?CORNER?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

@@ -1,16 +1,6 @@
 # ==========================================================================
 # model_runs.tcl : long records on the model, recorded in runs/
 # ==========================================================================
-# tclsh scripts/model_runs.tcl rejection|linearity|spectrum ?-noise keep|off? ?PARAMETERS?
-# tclsh scripts/model_runs.tcl abtest ?-noise keep|off? ?PARAMETERS ...?
-# Writes the table runs/model_NAME.dat (one '#' line naming its columns) and
-# the record runs/model_NAME.txt: the command, commit, date, parameter files,
-# figures and every failure. The parameters are those of the block runs at tt
-# (make model-params) unless named. rejection and abtest take the transfer
-# alone, with noise_uv set to 0 in copies of the files, as the alias and A/B
-# benches and the bench model see it; linearity and spectrum keep the noise.
-# The other choice of -noise adds _noise or _quiet to the run's name. Runs
-# the model two at a time in build/model/NAME.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

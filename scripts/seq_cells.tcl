@@ -1,8 +1,6 @@
 # ==========================================================================
 # seq_cells.tcl : the sequencer as the kit's standard cells
 # ==========================================================================
-# Writes build/seq/fas_seq_cells.sp, the subcircuit fas_seq with the ports
-# of benches/fas_seq_rtl.sp, from the flow's final netlist of rtl/fas_seq.sv.
 
 namespace eval seq_cells {
     variable work build/seq

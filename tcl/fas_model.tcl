@@ -1,9 +1,6 @@
 # ==========================================================================
 # fas_model.tcl : runs and measures the real-number model
 # ==========================================================================
-# Times are in seconds, as in fas_measure. Every procedure raises a Tcl error
-# when a run fails or its input is missing or garbled; a record that the
-# checks refuse raises an error whose message starts with 'record refused:'.
 
 package require Tcl 8.6
 package require fas_measure
