@@ -434,10 +434,14 @@ dB at tt, ss and ff against the transistors' -0.2296, -0.2130 and -0.3159 dB, so
 0.0630, 0.0617 and 0.1199 dB against 0.2 dB, and ab_suppr_db was 68.524, 67.407 and 64.549 dB.
 The parameter file now holds ten significant digits where it held six, which moved ab_suppr_db
 by up to 0.03 dB from the run of ee15452. The model reads low at every corner. It leaves out the
-coupling of the other set's right plates into SUM (design failure 25), which is one candidate
-for the difference; that was not traced. With the set-B capacitor fault the model's ab_suppr_db
-falls from 68.527 to 44.716 dB at tt (`make model-fault`,
-`runs/model_fault_setb_cap_small_tt.txt`, commit 3c94101, parameters of six digits).
+coupling of the other set's right plates into SUM (design failure 25), which puts about 0.9 % of
+the other set's concurrent samples into each normal-mode output; the core bench's single-unit
+transfers, from which the weights come, have no other set at work. Those samples are of nearly
+the same phase of the tone, so the coupling would raise the transistors' gain by about 0.08 dB,
+near the 0.063 dB at tt. That estimate is arithmetic on the diagnostic runs of design failure
+25, not a run of its own. With the set-B capacitor fault the model's ab_suppr_db falls from
+68.527 to 44.716 dB at tt (`make model-fault`, `runs/model_fault_setb_cap_small_tt.txt`, commit
+3c94101, parameters of six digits).
 
 ## 5. Commands
 
