@@ -95,16 +95,15 @@ proc fas_model::write_parameters {path values title {note {}}} {
     set text "$rule\n# [file tail $path] : $title\n$rule\n"
     foreach line $note {append text "# $line\n"}
     append text \n
+    set known [names]
     foreach name [dict keys $values] {
-        if {$name ni [names]} {error "write_parameters: $name is not a model parameter"}
+        if {$name ni $known} {error "write_parameters: $name is not a model parameter"}
     }
-    foreach name [names] {
+    foreach name $known {
         if {![dict exists $values $name]} {error "write_parameters: no value of $name"}
         set value [dict get $values $name]
-        if {[catch {expr {abs(0.0 + $value) < 1e300}} finite] || !$finite} {
-            error "write_parameters: $name is not a finite number: $value"
-        }
-        append text [format "%-20s = %.10g\n" $name [dict get $values $name]]
+        fas_measure::require_numbers "write_parameters $name" [list $value]
+        append text [format "%-20s = %.10g\n" $name $value]
     }
     set channel [open $path w]
     puts -nonewline $channel $text

@@ -178,7 +178,7 @@ test parameters-3.3 {the writer refuses a value that is not a finite number} -bo
         lappend refused $message
     }
     set refused
-} -result {{write_parameters: ota_tau_ns is not a finite number: NaN} {write_parameters: ota_tau_ns is not a finite number: Inf} {write_parameters: ota_tau_ns is not a finite number: 0.8ns} {write_parameters: ota_tau_ns is not a finite number: }}
+} -result {{write_parameters ota_tau_ns: not a list of finite numbers: NaN} {write_parameters ota_tau_ns: not a list of finite numbers: Inf} {write_parameters ota_tau_ns: not a list of finite numbers: 0.8ns} {write_parameters ota_tau_ns: not a list of finite numbers: {}}}
 
 # ---- the model's own reader stops the run ---------------------------------------------
 
