@@ -8,7 +8,7 @@ SEQ_CELLS := build/seq/fas_seq_cells.sp
 PDK_ROOT  ?= /opt/pdk
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout seq_cells sim test abtest frame reset core_rc power model-params model-fault mismatch tolerance crossings clkin flow clean \
+.PHONY: all rtl layout latchup seq_cells sim test abtest frame reset core_rc power model-params model-fault mismatch tolerance crossings clkin flow clean \
         model model-rejection model-linearity model-spectrum model-abtest
 
 all: rtl
@@ -34,6 +34,10 @@ $(LAYOUT): layout/fas_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fas_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# rule LU.b for each part of N+Activ, which the kit's deck reads for each shape
+latchup: $(LAYOUT)
+	tclsh scripts/latchup.tcl $(LAYOUT) fas_core
 
 doc/fas_core_layout.png: $(LAYOUT) layout/fas_core_picture.tcl
 	tclsh scripts/tools.tcl xvfb-run=xvfb pnmtopng=netpbm

@@ -215,6 +215,16 @@ foreach token $columns position {0 1 2 3 4 5 6 7 8 9 10 11} {
             hwire m2 [expr {$side * $y}] [expr {$xc - 6.4}] [expr {$x - 0.4}] 0.2
         }
 
+        # substrate tie beside the input switch, from the edge tie to the outer
+        # one: the 50 um finger's middle lies 27 um from both, and rule LU.b
+        # allows 20 um from each part of N+Activ. Its Activ stands 2.07 um off
+        # the switch's, clear of the switch's Metal1; the gate wires and the
+        # buses cross it on Metal2 and Metal3.
+        set y1 [expr {$side * $edge_tie}]
+        set y2 [expr {$side * $outer_tie}]
+        box values [expr {$xc - 5.2}] [expr {min($y1, $y2)}] [expr {$xc - 4.8}] [expr {max($y1, $y2)}]
+        sg13g2::subconn_draw
+
         # left-plate hold: S on the left plate, D on VCMI
         set x [expr {$xc + 3}]
         place $ten $x [expr {$side * $hold_y}]

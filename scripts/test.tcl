@@ -66,6 +66,12 @@ if {[llength $stale]} {append text ", listed but passing: [join $stale {, }]"}
 if {[llength $passes] + [llength $failures] == 0} {append text ", no case ran"}
 verdict own $ok $text
 
+# ---- rule LU.b for each part of N+Activ in the drawn core ---------------------------
+# signoff's drc runs the kit's deck, whose LU.b flags an N+Activ shape only when no
+# part of it lies within 20 um of a substrate tie
+lassign [run tclsh scripts/latchup.tcl build/layout/fas_core.gds fas_core] status output
+verdict latch-up [expr {$status == 0 && [regexp -line {^lu_b_parts = 0$} $output]}] ""
+
 # ---- sign-off, each configuration whole ------------------------------------------------
 # Twice as many runs as cores. Signoff starts runs in the order of the rows, and the
 # power run, the longest, comes after twelve runs of conv and alias and thirteen short

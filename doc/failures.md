@@ -338,3 +338,16 @@ sg13g2_buf_4), gives each flop its own clock inverter, and adds repair and hold 
 `make seq_cells` runs ORFS to the final netlist (`6_final.v`, 2,640 transistors, the tree's
 seven dummy leaf inverters left open as drawn). It ran through the whole 620 ns with the shunt
 and without it, with the same figures, and the bench keeps no shunt.
+
+## 32. Input switches farther than 20 um from a substrate tie
+
+Rule LU.b of the kit allows at most 20 um from each part of N+Activ outside NWell to a substrate
+tie. Each input switch is one 50 um finger pair between the edge tie and the outer tie, so the
+middle 13 um of each finger lay up to 27 um from both: 16 parts, one for each input switch, at
+x = -90 to 86 um and y = ±(86.77 to 99.73) um. signoff's drc runs the kit's deck, whose LU.b
+flags an N+Activ shape only when no part of it comes within 20 um of a tie, and it passed the
+core. Fix: a 0.4 um substrate tie beside each input switch, its Activ 2.07 um off the switch's,
+from the edge tie to the outer tie; the check `make latchup` (`layout/latchup.drc`,
+`scripts/latchup.tcl`) reads the rule for each part of N+Activ and runs in `make test`. On the
+core with the ties it finds no part; the extraction then holds 6 fF more of wiring capacitance,
+0.56 fF of it on each input switch's gate and 0.02 fF on each left plate.
