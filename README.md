@@ -61,13 +61,17 @@ picture (`make doc/fas_core_layout.png`) is plotted from it by Magic. The 24
 capacitors of each side (8 Cu and 4 Cf units) stand in one common-centroid array with the sets A
 and B interleaved and Cf in the centre, P and N mirrored, inside a ring of dummy capacitors tied
 to VSS; each unit's switches sit beside its capacitors in one orientation, with equal wires to
-SUM and from the drivers. `signoff run signoff/fas_core.toml` checks DRC, LVS and the extraction
-and measures core_rejection on the extracted core: SIGNOFF PASS in the CI run of
-commit b2c7c12 (zero DRC errors, an LVS match, 90 extracted transistors, 58,105 um2), with
-core_rejection 34.14 to 34.32 dB at tt over the row's three mismatch samples. The locked row
-names no corners, so signoff runs it at tt alone; `make crossings` runs the same bench at ss
-and ff with three samples each (33.16 to 34.44 dB) and, nominal, at the three crossing corners
-(33.77 to 34.19 dB), recorded in `runs/crossings.txt`. The core bench gives every unit's gain
+SUM and from the drivers. Substrate ties run along each zone of switches and beside each input
+switch's 50 um finger, so that no part of N+Activ lies more than 20 um from one, as rule LU.b
+reads; `make latchup` checks that for each part, which signoff's drc does not (section 5.2, design
+failure 32). `signoff run signoff/fas_core.toml` checks DRC, LVS and the extraction
+and measures core_rejection on the extracted core at tt, ss and ff with three mismatch
+samples each, as the locked row names; its figures are in the datasheet. The core bench sums
+each single-unit run's gain whole, so the set's common input-to-SUM feedthrough is counted
+four times, where the row takes it out of each unit's gain and counts it once; the row's own
+figure is not built yet and stands in `signoff/pending` (core_feedthrough). `make crossings`
+ran the same bench, nominal, at the three crossing corners on commit 5ac9d81, before the input
+switches' ties (33.77 to 34.19 dB, `runs/crossings.txt`). The core bench gives every unit's gain
 and sampling instant: at tt the units' gains lie within 0.27 % of each other and their
 instants within 0.7 ps, with set B's four units 0.04 to 0.12 % above set A's. The extraction
 is of capacitance only, signoff's default, and every row is judged on it. With the wires'
@@ -472,6 +476,7 @@ run's parameter file as `runs/model_params_CORNER_sN.txt`.
 | `make crossings` | each block's shortest bench at ff 125 C 1.08 V, ss with bcs passives and ff with wcs passives |
 | `make tolerance BENCH=conv CORNER=tt` | a whole-circuit bench at its own tolerances beside a reltol 1e-4 run |
 | `make seq_cells` | the sequencer as the kit's standard cells for the power bench: ORFS to the final netlist in `build/seq/flow`, then yosys' write_spice into `build/seq/fas_seq_cells.sp` |
+| `make latchup` | rule LU.b for each part of N+Activ in the drawn core (section 5.2) |
 | `make layout`, `make doc/fas_core_layout.png` | the drawn core's GDS, and its picture, plotted by Magic (`layout/fas_core_picture.tcl`) on a virtual X display and converted by netpbm |
 | `make settling` | ota_tran once at tt, 27 C, with the OTA, CMFB and bias from their schematics and the core extracted, recorded as the differential output every 0.1 ns from the transfer edge to 14 ns after it (`runs/settling_tt.txt`) |
 | `make curves` | the datasheet's curves (`doc/curve_NAME.png`) from the tables in `runs/`, with gnuplot |
@@ -522,7 +527,8 @@ following table.
 ### 5.2 Tests and benches
 
 `make test` runs `scripts/test.tcl`: the tcltests of the measurement libraries (`tclsh
-tests/tcl/all.tcl`), the own tests (`tclsh tests/run_own.tcl`), `signoff run` on each
+tests/tcl/all.tcl`), the own tests (`tclsh tests/run_own.tcl`), the latch-up check of the
+drawn core (`make latchup`), `signoff run` on each
 configuration in `signoff/`, and then prints `signoff/pending`. It builds the sequencer's cells
 for the power bench (`make seq_cells`) beside the tests that come before the sampler's sign-off
 run, which waits for them. In that file a NAME:CHECK:ITEM
@@ -554,6 +560,7 @@ described in the following table.
 | seq, reset test | the same | `tb/fas_seq_reset_tb.sv`: every flip-flop powers up unknown, RST_N is unknown for 1 ns and low for eight periods with TM unknown for four of them, and every output bit that is x or z 1 ns after a falling edge, until 100 periods after the release, counts; prints unknowns = N, and a run with no VLD gives no figure |
 | unit driver | `tclsh tests/udrv/run_udrv.tcl` | design review F1: TRK and SMP late by 0 to 1 ns after CLKI falls, each order, at tt (1.2 V, 27 C) and ss (1.08 V, -40 C); BP must fall once a frame 0 to 250 ps after the rising CLKI edge inside SMP, stay below 10 % of VDDD until TRK rises again, IN must fall 0.15 to 0.5 ns after BP and BP rise 0.3 to 0.8 ns after TRK; and an idle set's clear at each corner. CLKI's fall at the corner comes from `tests/udrv/clkin_delay.sp`, run by hand as `ngspice -b clkin_delay.sp` beside a copy of the kit's .spiceinit |
 | switches | `tclsh tests/ron/run_ron.tcl` | design review F2: each switch's on-resistance at the node voltages it sees, at ss, 1.08 V, -40 and 125 C, with its sizes read from the cells; fas_bsw 2 ns after its enable |
+| latch-up | `make latchup` (`tclsh scripts/latchup.tcl GDS CELL`) | rule LU.b of the kit for each part of N+Activ outside NWell, at most 20 um from a substrate tie, by the KLayout deck `layout/latchup.drc` with the kit's layers and its octagon sizing; prints each part farther away and lu_b_parts = N, and exits 1 when N is not 0; a missing layout or cell, or a report database that is cut short, lists another rule or holds an item that is not a polygon, stops it. The kit's deck, which signoff's drc runs, flags an N+Activ shape only when no part of it lies within 20 um of a tie. `tests/tcl/latchup.test` runs the deck on layouts that `tests/cases/latchup_cases.tcl` draws in Magic, and `signoff/fas_core.toml` plants the core without its input switches' ties (`tests/faults/layout_no_input_tie.patch`) |
 | d_cosim | `ngspice -b tests/cosim_smoke.sp` from the root, after `tclsh tb/build_cosim.tcl` | the sequencer RTL in d_cosim: the first TRK, VLD, PRESET and CLRN edges after a release at 20 ns; prints cosim_ok |
 
 ## 6. Folders
