@@ -9,7 +9,12 @@
 * gmin stepping through the latches and leaves no defined state.
 VDDA VDDA 0 pwl(0 0 5n {vdd})
 VDDD VDDD 0 pwl(0 0 5n {vddd})
+
+* IREF as it arrives from a mirror on the chip: 10 uA with 10 Mohm of output
+* resistance to VDDA (60 nA more at tt) and 300 fF of wire and pin
 IREF VDDA IREF 10u
+RIREF VDDA IREF 10meg
+CIREF IREF 0 300f
 
 * ---- clock: 50 ps edges through 50 ohm ---------------------------------------
 VCK SCLK 0 pulse(0 {vddd} 0 50p 50p 2.45n 5n)

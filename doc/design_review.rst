@@ -7,7 +7,7 @@ falsealias_sampler: design review
 
 The plan was reviewed before design by reviewers who had only the specification and the plan,
 the project added its own cases R1 to R3 and R12 to R14, and the first circuit that converted was
-reviewed again (R4 to R11). Each row gives the failing case as found, its
+reviewed again (R4 to R11); R25 came from a whole-circuit run at a later review. Each row gives the failing case as found, its
 severity, the fix, and the test or run that covers it. A run named here is in the README's
 table of results or in ``signoff/pending``.
 
@@ -212,3 +212,14 @@ table of results or in ``signoff/pending``.
        restart tracking from VCMI as after a transfer (design failure 25).
      - Row ab_prediction (``make abtest CORNERS=tt``, recorded in ``runs/``); the clear's own
        test in ``tests/udrv`` (tt and ss); logic_bench's model of the clears.
+   * - R25
+     - A whole-circuit run at truncation tolerance 28 stops on a stimulus it was not tuned on:
+       IREF is fed by an ideal 10 uA source straight into a diode node with no other
+       capacitance. alias at ss, mismatch sample 2, stopped so at 1.024 us ('trouble with node
+       "iref"') once the core's input switches had their substrate ties (design failure 33).
+     - major
+     - The rig feeds IREF as from a mirror on the chip: 10 uA with 10 Mohm of output resistance
+       to VDDA and 300 fF of wire and pin (``benches/rig.sp``).
+     - Rows rejection_250 and rejection_300 (alias at every corner with its samples, at 28).
+       alias at 28 with its tones one bin off at the three corners is not recorded yet and
+       stands in ``signoff/pending`` (tolerance_off_bin).

@@ -289,8 +289,10 @@ The core is drawn in Magic from the kit's device generators and measures 240 by 
 24 capacitors a side stand in one common-centroid array with the sets interleaved and Cf in the
 centre, P and N mirrored, inside a ring of dummy capacitors tied to VSS. Each unit's switches
 sit beside its capacitors in one orientation, with equal wires to SUM and from the drivers.
+Substrate ties run along each zone of switches and beside each input switch, so that no part of
+N+Activ lies more than 20 um from a tie (rule LU.b of the kit, for each part; `make latchup`).
 Figure 2 is plotted by Magic from the core's GDS (`make doc/fas_core_layout.png`, commit
-8f5d418).
+1e7dac9); the tie beside each input switch is the line left of it.
 
 ![Figure 2: fas_core layout](fas_core_layout.png)
 

@@ -351,3 +351,17 @@ from the edge tie to the outer tie; the check `make latchup` (`layout/latchup.dr
 `scripts/latchup.tcl`) reads the rule for each part of N+Activ and runs in `make test`. On the
 core with the ties it finds no part; the extraction then holds 6 fF more of wiring capacitance,
 0.56 fF of it on each input switch's gate and 0.02 fF on each left plate.
+
+## 33. A whole-circuit run stopped on IREF at truncation tolerance 28
+
+With the input switches' substrate ties (design failure 32), alias at ss, mismatch sample 2,
+stopped at 1.024 us with 'Timestep too small ... trouble with node "iref"' in the CI run of
+commit 1e7dac9; the same run had gone through on the core without the ties. The rig fed IREF
+from an ideal 10 uA source straight into the bias block's diode node, which carries only its
+mirrors' gate capacitance, and alias runs at XSPICE truncation tolerance 28, where a small
+change such as the ties' 6 fF on the core's nets can void a run (design review R25). Fix: the rig feeds IREF as from a mirror on the chip,
+10 uA with 10 Mohm of output resistance to VDDA and 300 fF of wire and pin. alias at ss with
+its three samples then ran through (rejection_250 34.164 to 34.291 dB, rejection_300 36.86 to
+42.131 dB; `signoff sim signoff/sampler.toml alias --corner ss --samples 3`), and conv at tt
+starts up one output later than before, at 80.002 ns against 60.002 ns, as IREF's node now
+charges through its 300 fF.
