@@ -139,7 +139,7 @@ CLKI falls through half of VDDD at ss. The unit driver's own tests place TRK and
 
 The table gives each row of the specification with its worst figure over the corners and
 mismatch samples that the row names, from the sign-off run of `.ci/run` on a clean clone of
-commit 8ed9d07 (2026-12-22), printed by `tclsh scripts/results.tcl` from that run. Every
+commit 28a98d5 (2026-12-24), printed by `tclsh scripts/results.tcl` from that run. Every
 whole-circuit row (main_typical, main_corners,
 startup, rejection_250, rejection_300, sfdr) simulates the core extracted from its layout with
 the other blocks from their schematics and the estimated wire loads between them; signoff's
@@ -151,33 +151,35 @@ the same bench (section 4). Rows marked pending stand in `signoff/pending` with 
 
 | row | limit | worst | corner | status |
 |---|---|---|---|---|
-| main_typical | at least 40 dB | 59.634 dB | tt | met on the schematic |
-| main_corners | at least 40 dB | 57.074 dB | ff | met on the schematic |
-| startup | at most 200 ns | 60.002 ns | tt | met on the schematic |
-| rejection_250 | at least 30 dB | 34.104 dB | tt sample 1 | met on the schematic |
-| rejection_300 | at least 30 dB | 36.735 dB | ss sample 3 | met on the schematic |
-| sfdr | at least 50 dB | 58.178 dB | ff | met on the schematic |
+| main_typical | at least 40 dB | 59.597 dB | tt | met on the schematic |
+| main_corners | at least 40 dB | 57.438 dB | ff | met on the schematic |
+| startup | at most 200 ns | 80.002 ns | tt | met on the schematic |
+| rejection_250 | at least 30 dB | 34.095 dB | tt sample 1 | met on the schematic |
+| rejection_300 | at least 30 dB | 36.806 dB | ff sample 3 | met on the schematic |
+| sfdr | at least 50 dB | 58.337 dB | ff | met on the schematic |
 | ota_settling | at most 8 ns | 7.1942 ns | ss temp=125 | met on the schematic |
 | ota_phase_margin | at least 60 deg | 85.213 deg | ff temp=-40 | met on the schematic |
 | cm_phase_margin | at least 60 deg | 108.19 deg | ss temp=-40 | met on the schematic |
 | replica_phase_margin | at least 60 deg | 88.932 deg | ff temp=-40 | met on the schematic |
+| vcmi_phase_margin | at least 60 deg | 54.948 deg | ff temp=125 | pending: missed on the schematic |
+| preset_phase_margin | at least 60 deg | 64.847 deg | ff temp=-40 | met on the schematic |
 | noise | at most 60 nV/rtHz | 57.078 nV/rtHz | tt | met on the schematic |
-| power | at most 3.2 mW | 2.2176 mW | tt | met on the schematic (section 2.2) |
+| power | at most 3.2 mW | 2.2267 mW | tt | met on the schematic (section 2.2) |
 | ab_prediction | at most 3 dB | 0.586 dB | tt seed 6 | met on the schematic, outside CI (`runs/abtest_tt.txt`) |
-| model_agreement | at most 0.2 dB | 0.1199 dB | ff | met on the schematic |
+| model_agreement | at most 0.2 dB | 0.1219 dB | ff | met on the schematic |
 | logic_bench | at most 0 | 0 | tt | met |
 | logic_reset | at most 0 | 0 | tt | met |
 | logic_route | at most 0 | 0 | tt | met |
 | logic_setup_slack | at least 0 ns | 1.3117 ns | tt | met |
 | logic_hold_slack | at least 0 ns | 0.119 ns | tt | met |
-| rejection_250_stretch | at least 33 dB | 34.104 dB | tt sample 1 | met on the schematic (stretch) |
-| rejection_300_stretch | at least 33 dB | 36.735 dB | ss sample 3 | met on the schematic (stretch) |
-| ab_spur_model | at least 60 dB | 64.549 dB | ff | met on the schematic (stretch) |
+| rejection_250_stretch | at least 33 dB | 34.095 dB | tt sample 1 | met on the schematic (stretch) |
+| rejection_300_stretch | at least 33 dB | 36.806 dB | ff sample 3 | met on the schematic (stretch) |
+| ab_spur_model | at least 60 dB | 64.542 dB | ff | met on the schematic (stretch) |
 
-At typical the whole circuit converts with 59.6 dB SNDR, 59.9 dB SFDR and -0.23 dB passband
-gain; at ss, -40 C, 1.08 V with 58.8 and 60.1 dB; at ff, 125 C, 1.32 V with 57.1 and 58.2 dB
+At typical the whole circuit converts with 59.6 dB SNDR, 59.7 dB SFDR and -0.23 dB passband
+gain; at ss, -40 C, 1.08 V with 59.4 and 60.7 dB; at ff, 125 C, 1.32 V with 57.4 and 58.3 dB
 (conv, the same run). The largest spur at every corner is the A/B spur at 24.22 MHz (bin 31 of
-64), -59.9 dBc at tt, -60.1 dBc at ss and -58.2 dBc at ff (read from that run's records with the
+64), -59.7 dBc at tt, -60.7 dBc at ss and -58.3 dBc at ff (read from that run's records with the
 project's DFT): the two sets' complex gains differ by about 0.2 %. A reltol 1e-4 run before the
 drivers' clear gave the same spur (`runs/tolerance_conv_tt.txt`), so it is the circuit's. The core bench
 puts 0.04 to 0.12 % of gain difference between the sets in the drawn core (section 1.1). The
@@ -186,11 +188,14 @@ its neighbours' by 0.5 fF in the extraction, units 4 to 6 sample during set A's 
 units 0 to 2 during set B's, and the sum of those couplings differs between the sets by about
 1 fF, or 0.1 % of the output. The test modes see the same coupling, so the tester's prediction
 holds (design failure 25). The first circuit, with the schematic core and
-VCMI at 0.15 V, gave 65.9 dB SFDR. Output settles from power-up within 60 ns of the reset
-release at every corner (startup; records start 200 ns after the release). The means over the
-record are VCMI 249.9 mV and VCMO 548.6 mV at tt (239.9 and 525.8 mV at ss, 255.9 and 563.2 mV
-at ff). Rejection of the folding tones, three mismatch samples at each corner: 34.1 to 34.8 dB
-at 250.78125 MHz and 36.7 to 42.2 dB at 300.78125 MHz. The unit drivers' two added transistors
+VCMI at 0.15 V, gave 65.9 dB SFDR. Output settles from power-up within 80 ns of the reset
+release at tt and ss and 60 ns at ff (startup; records start 200 ns after the release); IREF's
+node charges through the rig's 300 fF first (design failure 33). The means over the
+record are VCMI 250.8 mV and VCMO 551.2 mV at tt (240.7 and 527.8 mV at ss, 256.9 and 566.1 mV
+at ff). Rejection of the folding tones, three mismatch samples at each corner: 34.1 to 34.9 dB
+at 250.78125 MHz and 36.8 to 42.1 dB at 300.78125 MHz. The VCMI buffer's loop has 54.948 to
+64.353 deg against the 60 of vcmi_phase_margin, measured with the transfer phase's loading
+alone, and is listed in `signoff/pending`. The unit drivers' two added transistors
 change every device's mismatch draw for a given seed, so these samples are not those of earlier
 runs.
 
@@ -219,19 +224,19 @@ the idle set's units were cleared in test mode (design failure 25) it erred by u
 
 Every whole-circuit bench prints its Newton iterations, time points, MOS instances, CPU seconds
 and device evaluations (iterations times MOS instances) per simulated microsecond. conv, alias
-and power are from the sign-off run above (commit 8ed9d07), the others from their records in
+and power are from the sign-off run above (commit 28a98d5), the others from their records in
 `runs/`; one ngspice thread a run, with more runs than the 8 cores:
 
 | bench | in CI | simulated | truncation tolerance | Newton iterations | time points | CPU s a run | M evaluations / us |
 |---|---|---|---|---|---|---|---|
 | conv, first circuit (362 MOS, schematic core) | yes | 1.67 us | 7 | 209,724 | 55,951 | 800 | 45.6 |
-| conv, tt, ss, ff | yes | 1.67 us | 7 | 188,472 to 202,119 | 50,242 to 51,831 | 457 to 490 | 47.3 to 50.7 |
-| alias, 3 corners x 3 samples | yes | 4.05 us | 28 | 276,206 to 294,903 | 63,348 to 67,618 | 677 to 733 | 28.6 to 30.5 |
+| conv, tt, ss, ff | yes | 1.67 us | 7 | 188,546 to 201,661 | 50,245 to 51,740 | 604 to 639 | 47.3 to 50.6 |
+| alias, 3 corners x 3 samples | yes | 4.05 us | 28 | 276,798 to 294,857 | 63,273 to 67,669 | 861 to 903 | 28.6 to 30.5 |
 | abtest, tt x 8 seeds | no | 4.2 us | 7 | 468,050 to 493,560 | 123,540 to 130,230 | 2,353 to 2,484 | 46.7 to 49.2 |
 | reset, tt | no | 2.31 us | 7 | 263,210 | 69,678 | 1,444 | 45.9 |
 | frame, ss and ff | no | 0.23 us | 7 | 24,165 to 25,791 | 6,573 to 6,741 | 150 to 159 | 42.3 to 45.2 |
 | conv at reltol 1e-4, tt | no | 1.67 us | 7 | 432,330 | 124,830 | 2,438 | 104.3 |
-| power, tt (3,059 MOS) | yes | 0.62 us | 28 | 55,310 | 10,255 | 1,217 | 272.9 |
+| power, tt (3,059 MOS) | yes | 0.62 us | 28 | 55,181 | 10,265 | 1,393 | 272.3 |
 | power at XSPICE's tolerance, tt | no | 0.62 us | 7 | 83,759 | 19,913 | 3,919 | 413.3 |
 
 conv, alias and abtest have 419 MOS instances, reset, frame and the reltol 1e-4 run 403, from
@@ -267,11 +272,12 @@ drivers' clear. abtest, whose spurs can lie near -80 dBc, keeps XSPICE's toleran
 the sign-off run (conv, alias, power, the model bench's record and the fault's three conv runs,
 about 1,980 G), so it stays in `benches/long.toml` with its recorded run.
 
-`.ci/run` on a clean clone of commit 8ed9d07, with the lock beside it, passed in 2,657 s of wall
-time on 8 cores, its five suites all passing. Its sign-off run of the sampler ends SIGNOFF OPEN
-with only ab_prediction open, which is listed in `signoff/pending` and met by its run outside
-CI, and that of fas_core ends SIGNOFF PASS. The spec check took 1,901 s and the faults check 559
-s. The power run was the last of the rows to end: it started beside conv and alias and ran alone
+`.ci/run` on a clean clone of commit 28a98d5, with the lock beside it, passed in 2,936 s of wall
+time on 8 cores, its six suites all passing. Its sign-off run of the sampler ends SIGNOFF OPEN
+with ab_prediction (met by its run outside CI) and vcmi_phase_margin (not met) open, both listed
+in `signoff/pending`, and that of fas_core ends SIGNOFF PASS. The spec check took 2,247 s and the
+faults check 466 s. Its whole-circuit runs (conv, alias, power, the model bench's three records
+and the fault's three conv runs) took 1,982 G device evaluations. The power run was the last of the rows to end: it started beside conv and alias and ran alone
 for its last minutes. The run of ee15452, without the power bench, took 6,181 s on
 the slower machine.
 
@@ -284,19 +290,19 @@ supply. It averages each source's power from 220 to 620 ns, ten frames that star
 the reset release, where the start-up row has the circuit settled. The post script refuses a
 window in which a unit falls other than once a frame or an output comes from units that did not
 fully track, so the figure is that of a converting sampler. The rig draws the 10 uA reference
-from VDDA, and VDDA's figure includes it.
+and its 10 Mohm of output resistance from VDDA, and VDDA's figure includes them.
 
-The following table gives the figures of the sign-off run of commit 8ed9d07 (19 outputs checked
+The following table gives the figures of the sign-off run of commit 28a98d5 (19 outputs checked
 in the window), beside the plan's budgets. The bench runs at truncation tolerance 28; the same
 bench at XSPICE's 7 (commit 56d550d, `runs/power_tt.txt`) gave 1.2580, 0.9622, 0.5287 and
 2.2202 mW. `make power` runs it alone and records it in `runs/`.
 
 | supply | power | plan's budget |
 |---|---|---|
-| VDDA: OTA and bias | 1.2581 mW | 1.25 mW |
-| VDDD: clocks, drivers, bootstraps and sequencer | 0.9594 mW | 1.0 mW |
+| VDDA: OTA and bias | 1.2671 mW | 1.25 mW |
+| VDDD: clocks, drivers, bootstraps and sequencer | 0.9596 mW | 1.0 mW |
 | the sequencer alone (within VDDD) | 0.5276 mW | 0.4 mW |
-| total (row power) | 2.2176 mW | 3.2 mW |
+| total (row power) | 2.2267 mW | 3.2 mW |
 
 The sequencer takes 0.13 mW more than its budget, and the rest of VDDD 0.17 mW less. Its final
 netlist holds 2,640 transistors: 49 flops, a clock tree of nine sg13g2_buf_4 with seven dummy
@@ -433,16 +439,15 @@ parameter stops the bench with a non-zero exit. `make model-params` runs the sam
 alone (bench model_blocks of `benches/long.toml`), and `make model-fault` runs them and the model
 on a clean and a patched copy of the committed tree.
 
-In the sign-off run of commit 8ed9d07 the model's passband gain was -0.2926, -0.2747 and -0.4358
-dB at tt, ss and ff against the transistors' -0.2296, -0.2130 and -0.3159 dB, so gain_err_db was
-0.0630, 0.0617 and 0.1199 dB against 0.2 dB, and ab_suppr_db was 68.524, 67.407 and 64.549 dB.
-The parameter file now holds ten significant digits where it held six, which moved ab_suppr_db
-by up to 0.03 dB from the run of ee15452. The model reads low at every corner. It leaves out the
+In the sign-off run of commit 28a98d5 the model's passband gain was -0.2926, -0.2747 and -0.4358
+dB at tt, ss and ff against the transistors' -0.2291, -0.2128 and -0.3139 dB, so gain_err_db was
+0.0635, 0.0619 and 0.1219 dB against 0.2 dB, and ab_suppr_db was 68.526, 67.404 and 64.542 dB.
+The model reads low at every corner. It leaves out the
 coupling of the other set's right plates into SUM (design failure 25), which puts about 0.9 % of
 the other set's concurrent samples into each normal-mode output; the core bench's single-unit
 transfers, from which the weights come, have no other set at work. Those samples are of nearly
 the same phase of the tone, so the coupling would raise the transistors' gain by about 0.08 dB,
-near the 0.063 dB at tt. That estimate is arithmetic on the diagnostic runs of design failure
+near the 0.064 dB at tt. That estimate is arithmetic on the diagnostic runs of design failure
 25, not a run of its own. With the set-B capacitor fault the model's ab_suppr_db falls from
 68.527 to 44.716 dB at tt (`make model-fault`, `runs/model_fault_setb_cap_small_tt.txt`, commit
 3c94101, parameters of six digits).
@@ -453,7 +458,7 @@ Two commands do all set-up on a fresh machine with the tools below:
 
 ```
 make sim     # the whole circuit from power-up at typical, the sequencer RTL in d_cosim; prints start-up, SNDR, SFDR, gain and cost
-make test    # tcltests, own tests, then `signoff run` on each configuration in signoff/, then signoff/pending
+make test    # tcltests, own tests, the latch-up check, then `signoff run` on each configuration in signoff/, then signoff/pending
 ```
 
 Other commands follow. The long runs outside CI, `make clkin` and `make settling` are recorded in

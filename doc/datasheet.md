@@ -140,44 +140,50 @@ from four samples taken under one mode. The idle set of a test mode never raises
 The following table gives every row of the specification with its worst figure over the
 corners and mismatch samples that the row names. Whole-circuit, OTA and noise figures simulate
 the core extracted from its layout (capacitance only) with the other blocks from their
-schematics. Unless named, each figure comes from the sign-off run of `.ci/run` on commit
-8ed9d07.
+schematics. Unless named, each figure comes from the sign-off run of `.ci/run` on a clean clone
+of commit 28a98d5 (2026-12-24).
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
-| main_typical (SNDR) | at least 40 dB | 59.634 dB | tt | schematic blocks, extracted core |
-| main_corners (SNDR) | at least 40 dB | 57.074 dB | ff | schematic blocks, extracted core |
-| startup | at most 200 ns | 60.002 ns | tt, ss, ff | schematic blocks, extracted core |
-| rejection_250 | at least 30 dB | 34.104 dB | tt sample 1 | schematic blocks, extracted core |
-| rejection_300 | at least 30 dB | 36.735 dB | ss sample 3 | schematic blocks, extracted core |
-| sfdr | at least 50 dB | 58.178 dB | ff | schematic blocks, extracted core |
+| main_typical (SNDR) | at least 40 dB | 59.597 dB | tt | schematic blocks, extracted core |
+| main_corners (SNDR) | at least 40 dB | 57.438 dB | ff | schematic blocks, extracted core |
+| startup | at most 200 ns | 80.002 ns | tt, ss | schematic blocks, extracted core |
+| rejection_250 | at least 30 dB | 34.095 dB | tt sample 1 | schematic blocks, extracted core |
+| rejection_300 | at least 30 dB | 36.806 dB | ff sample 3 | schematic blocks, extracted core |
+| sfdr | at least 50 dB | 58.337 dB | ff | schematic blocks, extracted core |
 | ota_settling | at most 8 ns | 7.1942 ns | ss, 125 C | schematic OTA, CMFB and bias, extracted core |
 | ota_phase_margin | at least 60 deg | 85.213 deg | ff, -40 C | schematic OTA, CMFB and bias, extracted core |
 | cm_phase_margin | at least 60 deg | 108.19 deg | ss, -40 C | schematic OTA, CMFB and bias, extracted core |
 | replica_phase_margin | at least 60 deg | 88.932 deg | ff, -40 C | schematic OTA, CMFB and bias, extracted core |
+| vcmi_phase_margin | at least 60 deg | 54.948 deg, not met | ff, 125 C | schematic OTA, CMFB and bias, extracted core, the transfer phase's loading alone (`signoff/pending`) |
+| preset_phase_margin | at least 60 deg | 64.847 deg | ff, -40 C | schematic OTA, CMFB and bias, extracted core |
 | noise | at most 60 nV/rtHz | 57.078 nV/rtHz | tt | estimate from .noise of the schematic OTA, CMFB and bias with the extracted core, plus kT/C |
-| power | at most 3.2 mW | 2.2176 mW | tt | schematic blocks, extracted core, the sequencer as the flow's final netlist in the kit's cells |
+| power | at most 3.2 mW | 2.2267 mW | tt | schematic blocks, extracted core, the sequencer as the flow's final netlist in the kit's cells |
 | ab_prediction | at most 3 dB | 0.586 dB | tt seed 6 | schematic blocks, extracted core, `runs/abtest_tt.txt` (commit 628238d), outside CI |
-| model_agreement | at most 0.2 dB | 0.1199 dB | ff | model on its block runs against the transistors' record, extracted core |
+| model_agreement | at most 0.2 dB | 0.1219 dB | ff | model on its block runs against the transistors' record, extracted core |
 | logic_bench | 0 failures | 0 | | RTL in Icarus |
 | logic_reset | 0 unknowns | 0 | | RTL in Icarus |
 | logic_route | 0 violations | 0 | slow, fast | routed sequencer |
 | logic_setup_slack | at least 0 ns | 1.3117 ns | slow | routed sequencer |
 | logic_hold_slack | at least 0 ns | 0.119 ns | fast | routed sequencer |
-| core_rejection | at least 30 dB | 34.144 dB | tt sample 2 | extracted core with the schematic OTA, CMFB and bias (fas_core sign-off) |
-| rejection_250_stretch | at least 33 dB | 34.104 dB | tt sample 1 | schematic blocks, extracted core |
-| rejection_300_stretch | at least 33 dB | 36.735 dB | ss sample 3 | schematic blocks, extracted core |
-| ab_spur_model (stretch) | at least 60 dB | 64.549 dB | ff | model on the block runs of the extracted core |
+| core_rejection | at least 30 dB | 33.165 dB | ss sample 2 | extracted core with the schematic OTA, CMFB and bias (fas_core sign-off), the set's feedthrough counted four times (`signoff/pending`) |
+| rejection_250_stretch | at least 33 dB | 34.095 dB | tt sample 1 | schematic blocks, extracted core |
+| rejection_300_stretch | at least 33 dB | 36.806 dB | ff sample 3 | schematic blocks, extracted core |
+| ab_spur_model (stretch) | at least 60 dB | 64.542 dB | ff | model on the block runs of the extracted core |
 
 At 200.78125 MHz and 0 dBFS the passband gain is -0.23 dB at tt. The SNDR and SFDR are 59.6 and
-59.9 dB at tt, 58.8 and 60.1 dB at ss (-40 C, 1.08 V) and 57.1 and 58.2 dB at ff (125 C, 1.32
-V). The largest spur at every corner is the A/B spur at 24.22 MHz, -59.9 dBc at tt. The means of
-VCMI and VCMO over the record are 249.9 and 548.6 mV at tt. The power of 2.2176 mW divides into
-1.2581 mW from VDDA and 0.9594 mW from VDDD, of which the sequencer takes 0.5276 mW. The row
-ab_prediction is met by its run outside CI and listed in `signoff/pending` for that reason. The
-model's passband gain lies 0.0630, 0.0617 and 0.1199 dB from the transistors' at tt, ss and ff
-(model -0.2926, -0.2747 and -0.4358 dB against -0.2296, -0.2130 and -0.3159 dB), and its A/B
-spur with the block runs' nominal parameters is 68.5, 67.4 and 64.5 dB below the carrier.
+59.7 dB at tt, 59.4 and 60.7 dB at ss (-40 C, 1.08 V) and 57.4 and 58.3 dB at ff (125 C, 1.32
+V). The largest spur at every corner is the A/B spur at 24.22 MHz, -59.7 dBc at tt (bin 31 of
+conv's records from the same run, read with fas_measure). The means of VCMI and VCMO over the
+record are 250.8 and 551.2 mV at tt. The power of 2.2267 mW divides into 1.2671 mW from VDDA and
+0.9596 mW from VDDD, of which the sequencer takes 0.5276 mW. The row ab_prediction is met by its
+run outside CI and listed in `signoff/pending` for that reason. The model's passband gain lies
+0.0635, 0.0619 and 0.1219 dB from the transistors' at tt, ss and ff (model -0.2926, -0.2747 and
+-0.4358 dB against -0.2291, -0.2128 and -0.3139 dB), and its A/B spur with the block runs'
+nominal parameters is 68.5, 67.4 and 64.5 dB below the carrier. core_rejection ranges from
+33.165 to 34.437 dB over tt, ss and ff with three samples each. The VCMI buffer's loop has
+54.948 to 64.353 deg over the corners and both temperatures, under 60 deg at ff (both
+temperatures) and at tt, 125 C.
 
 ## 6. Test mode
 
