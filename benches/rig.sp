@@ -11,7 +11,7 @@ VDDA VDDA 0 pwl(0 0 5n {vdd})
 VDDD VDDD 0 pwl(0 0 5n {vddd})
 
 * IREF as it arrives from a mirror on the chip: 10 uA with 10 Mohm of output
-* resistance to VDDA (60 nA more at tt) and 300 fF of wire and pin
+* resistance to VDDA, which adds (VDDA - V(IREF)) / 10 Mohm, and 300 fF of wire and pin
 IREF VDDA IREF 10u
 RIREF VDDA IREF 10meg
 CIREF IREF 0 300f
