@@ -31,9 +31,10 @@ proc latchup::markers {file} {
         set xs {}
         set ys {}
         foreach point [split $points {;/}] {
-            lassign [split $point ,] x y
-            if {![string is double -strict $x] || ![string is double -strict $y]
-                    || [llength [split $point ,]] != 2} {
+            set pair [split $point ,]
+            lassign $pair x y
+            if {[llength $pair] != 2 || ![string is double -strict $x]
+                    || ![string is double -strict $y]} {
                 error "unparsed point '$point' in $file"
             }
             lappend xs $x

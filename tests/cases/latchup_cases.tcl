@@ -19,7 +19,7 @@ proc tie_at {y} {
     sg13g2::subconn_draw
 }
 
-proc device {w y} {
+proc device {w} {
     set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l 0.13 nf 1 guard 0]
     load $cell
     select top cell
@@ -28,7 +28,7 @@ proc device {w y} {
 }
 
 foreach {name w gap far_tie} {lu_near 1 15 0 lu_far 1 25 0 lu_long 50 2 1} {
-    lassign [device $w 0] cell width height
+    lassign [device $w] cell width height
     cellname create $name
     load $name
     tie_at 0

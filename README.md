@@ -193,9 +193,8 @@ release at tt and ss and 60 ns at ff (startup; records start 200 ns after the re
 node charges through the rig's 300 fF first (design failure 33). The means over the
 record are VCMI 250.8 mV and VCMO 551.2 mV at tt (240.7 and 527.8 mV at ss, 256.9 and 566.1 mV
 at ff). Rejection of the folding tones, three mismatch samples at each corner: 34.1 to 34.9 dB
-at 250.78125 MHz and 36.8 to 42.1 dB at 300.78125 MHz. The VCMI buffer's loop has 54.948 to
-64.353 deg against the 60 of vcmi_phase_margin, measured with the transfer phase's loading
-alone, and is listed in `signoff/pending`. The unit drivers' two added transistors
+at 250.78125 MHz and 36.8 to 42.1 dB at 300.78125 MHz. vcmi_phase_margin is not met and is
+listed in `signoff/pending` with its reason; its figures are in the datasheet. The unit drivers' two added transistors
 change every device's mismatch draw for a given seed, so these samples are not those of earlier
 runs.
 
